@@ -1,9 +1,11 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN ?= bucor_fbota bucor_lshift
 CONFIG ?= signoff/bucor.toml
 BENCH ?= track
 CORNER ?= tt
 
-.PHONY: setup bench test signoff results crossings plots clean
+.PHONY: setup bench test layout signoff results crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,7 +16,10 @@ bench:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(KLAYOUT_PYTHON) layout/draw_core.py $(DRAWN)
+
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -1,6 +1,6 @@
 * BUCOR gm-control loop gain, Tian probe between vfb_ota and vfb_ls
 .include cells/bucor.spice
-.param fast=1
+.param fast=1 ibias=1u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -9,7 +9,7 @@ vfast fastsrc 0 {fast*vdd}
 rfast fastsrc fast 1k
 
 * LEVELS
-iib0 vdd ibias0 1u
+iib0 vdd ibias0 {ibias}
 rib0 vdd ibias0 100Meg
 vin0 insrc0 0 0.1
 rin0 insrc0 inp0 1k
@@ -18,7 +18,7 @@ cl0 out0 0 2p
 vt0 vfbo0 x0 dc 0 ac 1
 it0 0 x0 dc 0 ac 0
 
-iib1 vdd ibias1 1u
+iib1 vdd ibias1 {ibias}
 rib1 vdd ibias1 100Meg
 vin1 insrc1 0 {vdd/2}
 rin1 insrc1 inp1 1k
@@ -27,7 +27,7 @@ cl1 out1 0 2p
 vt1 vfbo1 x1 dc 0 ac 1
 it1 0 x1 dc 0 ac 0
 
-iib2 vdd ibias2 1u
+iib2 vdd ibias2 {ibias}
 rib2 vdd ibias2 100Meg
 vin2 insrc2 0 {vdd-0.1}
 rin2 insrc2 inp2 1k
@@ -35,22 +35,6 @@ xdut2 inp2 out2 out2 fast ibias2 vfbo2 x2 vdd vss bucor_open
 cl2 out2 0 2p
 vt2 vfbo2 x2 dc 0 ac 1
 it2 0 x2 dc 0 ac 0
-
-* OPERATING POINT
-* The kit's poly resistor lets Newton wander to a false point of thousands of volts on the
-* floating gates, so the divider nodes start from where the replica puts them.
-.nodeset v(xdut0.xls.fgp)={0.42*vdd} v(xdut0.xls.fgn)={0.42*vdd} v(x0)={0.63*vdd-(0.1)/2}
-.nodeset v(xdut0.xls.rp1)={(0.1)+1*((0.42*vdd)-(0.1))/4} v(xdut0.xls.rp2)={(0.1)+2*((0.42*vdd)-(0.1))/4} v(xdut0.xls.rp3)={(0.1)+3*((0.42*vdd)-(0.1))/4} v(xdut0.xls.rp5)={((0.42*vdd)+(0.63*vdd-(0.1)/2))/2}
-.nodeset v(xdut0.xls.rn1)={(0.1)+1*((0.42*vdd)-(0.1))/4} v(xdut0.xls.rn2)={(0.1)+2*((0.42*vdd)-(0.1))/4} v(xdut0.xls.rn3)={(0.1)+3*((0.42*vdd)-(0.1))/4} v(xdut0.xls.rn5)={((0.42*vdd)+(0.63*vdd-(0.1)/2))/2}
-.nodeset v(xdut1.xls.fgp)={0.42*vdd} v(xdut1.xls.fgn)={0.42*vdd} v(x1)={0.63*vdd-(vdd/2)/2}
-.nodeset v(xdut1.xls.rp1)={(vdd/2)+1*((0.42*vdd)-(vdd/2))/4} v(xdut1.xls.rp2)={(vdd/2)+2*((0.42*vdd)-(vdd/2))/4} v(xdut1.xls.rp3)={(vdd/2)+3*((0.42*vdd)-(vdd/2))/4} v(xdut1.xls.rp5)={((0.42*vdd)+(0.63*vdd-(vdd/2)/2))/2}
-.nodeset v(xdut1.xls.rn1)={(vdd/2)+1*((0.42*vdd)-(vdd/2))/4} v(xdut1.xls.rn2)={(vdd/2)+2*((0.42*vdd)-(vdd/2))/4} v(xdut1.xls.rn3)={(vdd/2)+3*((0.42*vdd)-(vdd/2))/4} v(xdut1.xls.rn5)={((0.42*vdd)+(0.63*vdd-(vdd/2)/2))/2}
-.nodeset v(xdut2.xls.fgp)={0.42*vdd} v(xdut2.xls.fgn)={0.42*vdd} v(x2)={0.63*vdd-(vdd-0.1)/2}
-.nodeset v(xdut2.xls.rp1)={(vdd-0.1)+1*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xls.rp2)={(vdd-0.1)+2*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xls.rp3)={(vdd-0.1)+3*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xls.rp5)={((0.42*vdd)+(0.63*vdd-(vdd-0.1)/2))/2}
-.nodeset v(xdut2.xls.rn1)={(vdd-0.1)+1*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xls.rn2)={(vdd-0.1)+2*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xls.rn3)={(vdd-0.1)+3*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xls.rn5)={((0.42*vdd)+(0.63*vdd-(vdd-0.1)/2))/2}
-.nodeset v(vfbo0)={0.63*vdd-(0.1)/2}
-.nodeset v(vfbo1)={0.63*vdd-(vdd/2)/2}
-.nodeset v(vfbo2)={0.63*vdd-(vdd-0.1)/2}
 
 .control
 set wr_singlescale

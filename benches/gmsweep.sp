@@ -1,11 +1,11 @@
 * BUCOR input-stage gm against common mode, pg and ng held
 .include cells/bucor.spice
-.param fast=1 level=0
+.param fast=1 level=0 ibias=1u
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ibias 1u
+iib vdd ibias {ibias}
 rib vdd ibias 100Meg
 vfast fastsrc 0 {fast*vdd}
 rfast fastsrc fast 1k
@@ -19,8 +19,8 @@ rinn insrcn inn 1k
 
 * INPUT STAGE INTO THE FOLDED CASCODE
 xbias ibias fast ib_ls ib_pair ib_ota ib_fc ib_out vdd vss bucor_bias
-xls inp inn vfb gp gn ib_ls vdd vss bucor_lshift
-xpair gp gn dp dn vcs vcs_ref ib_pair vdd vss bucor_pair
+xls inp inn vfb vref gp gn gr ib_ls vdd vss bucor_lshift
+xpair gp gn dp dn vcs vcs_ref vref gr ib_pair vdd vss bucor_pair
 xota vcs_ref vcs vfb ib_ota vdd vss bucor_fbota
 xfc dp dn pg ng out ib_fc vdd vss bucor_fc
 vibout ib_out vdd dc 0
@@ -31,13 +31,6 @@ vibout ib_out vdd dc 0
 vpg pg 0 dc {vdd-0.55}
 vng ng 0 dc 0.55
 vout out 0 dc {vdd/2}
-
-* OPERATING POINT
-* The kit's poly resistor lets Newton wander to a false point of thousands of volts on the
-* floating gates, so the divider nodes start from where the replica puts them.
-.nodeset v(xls.fgp)={0.42*vdd} v(xls.fgn)={0.42*vdd} v(vfb)={0.63*vdd-(level*vdd)/2}
-.nodeset v(xls.rp1)={(level*vdd)+1*((0.42*vdd)-(level*vdd))/4} v(xls.rp2)={(level*vdd)+2*((0.42*vdd)-(level*vdd))/4} v(xls.rp3)={(level*vdd)+3*((0.42*vdd)-(level*vdd))/4} v(xls.rp5)={((0.42*vdd)+(0.63*vdd-(level*vdd)/2))/2}
-.nodeset v(xls.rn1)={(level*vdd)+1*((0.42*vdd)-(level*vdd))/4} v(xls.rn2)={(level*vdd)+2*((0.42*vdd)-(level*vdd))/4} v(xls.rn3)={(level*vdd)+3*((0.42*vdd)-(level*vdd))/4} v(xls.rn5)={((0.42*vdd)+(0.63*vdd-(level*vdd)/2))/2}
 
 .control
 echo "vcm gm" > gmsweep.txt

@@ -1,6 +1,6 @@
 * BUCOR loop gain, Tian probe between out and inn at five output levels
 .include cells/bucor.spice
-.param fast=1
+.param fast=1 ibias=1u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -10,7 +10,7 @@ rfast fastsrc fast 1k
 
 * LEVELS
 .param step={(vdd-0.4)/4}
-iib0 vdd ibias0 1u
+iib0 vdd ibias0 {ibias}
 rib0 vdd ibias0 100Meg
 vin0 insrc0 0 {0.2+0*step}
 rin0 insrc0 inp0 1k
@@ -19,7 +19,7 @@ cl0 out0 0 2p
 vt0 out0 x0 dc 0 ac 1
 it0 0 x0 dc 0 ac 0
 
-iib1 vdd ibias1 1u
+iib1 vdd ibias1 {ibias}
 rib1 vdd ibias1 100Meg
 vin1 insrc1 0 {0.2+1*step}
 rin1 insrc1 inp1 1k
@@ -28,7 +28,7 @@ cl1 out1 0 2p
 vt1 out1 x1 dc 0 ac 1
 it1 0 x1 dc 0 ac 0
 
-iib2 vdd ibias2 1u
+iib2 vdd ibias2 {ibias}
 rib2 vdd ibias2 100Meg
 vin2 insrc2 0 {0.2+2*step}
 rin2 insrc2 inp2 1k
@@ -37,7 +37,7 @@ cl2 out2 0 2p
 vt2 out2 x2 dc 0 ac 1
 it2 0 x2 dc 0 ac 0
 
-iib3 vdd ibias3 1u
+iib3 vdd ibias3 {ibias}
 rib3 vdd ibias3 100Meg
 vin3 insrc3 0 {0.2+3*step}
 rin3 insrc3 inp3 1k
@@ -46,7 +46,7 @@ cl3 out3 0 2p
 vt3 out3 x3 dc 0 ac 1
 it3 0 x3 dc 0 ac 0
 
-iib4 vdd ibias4 1u
+iib4 vdd ibias4 {ibias}
 rib4 vdd ibias4 100Meg
 vin4 insrc4 0 {0.2+4*step}
 rin4 insrc4 inp4 1k
@@ -54,25 +54,6 @@ xdut4 inp4 x4 out4 fast ibias4 vdd vss bucor
 cl4 out4 0 2p
 vt4 out4 x4 dc 0 ac 1
 it4 0 x4 dc 0 ac 0
-
-* OPERATING POINT
-* The kit's poly resistor lets Newton wander to a false point of thousands of volts on the
-* floating gates, so the divider nodes start from where the replica puts them.
-.nodeset v(xdut0.xcore.xls.fgp)={0.42*vdd} v(xdut0.xcore.xls.fgn)={0.42*vdd} v(xdut0.vfb)={0.63*vdd-(0.2+0*step)/2}
-.nodeset v(xdut0.xcore.xls.rp1)={(0.2+0*step)+1*((0.42*vdd)-(0.2+0*step))/4} v(xdut0.xcore.xls.rp2)={(0.2+0*step)+2*((0.42*vdd)-(0.2+0*step))/4} v(xdut0.xcore.xls.rp3)={(0.2+0*step)+3*((0.42*vdd)-(0.2+0*step))/4} v(xdut0.xcore.xls.rp5)={((0.42*vdd)+(0.63*vdd-(0.2+0*step)/2))/2}
-.nodeset v(xdut0.xcore.xls.rn1)={(0.2+0*step)+1*((0.42*vdd)-(0.2+0*step))/4} v(xdut0.xcore.xls.rn2)={(0.2+0*step)+2*((0.42*vdd)-(0.2+0*step))/4} v(xdut0.xcore.xls.rn3)={(0.2+0*step)+3*((0.42*vdd)-(0.2+0*step))/4} v(xdut0.xcore.xls.rn5)={((0.42*vdd)+(0.63*vdd-(0.2+0*step)/2))/2}
-.nodeset v(xdut1.xcore.xls.fgp)={0.42*vdd} v(xdut1.xcore.xls.fgn)={0.42*vdd} v(xdut1.vfb)={0.63*vdd-(0.2+1*step)/2}
-.nodeset v(xdut1.xcore.xls.rp1)={(0.2+1*step)+1*((0.42*vdd)-(0.2+1*step))/4} v(xdut1.xcore.xls.rp2)={(0.2+1*step)+2*((0.42*vdd)-(0.2+1*step))/4} v(xdut1.xcore.xls.rp3)={(0.2+1*step)+3*((0.42*vdd)-(0.2+1*step))/4} v(xdut1.xcore.xls.rp5)={((0.42*vdd)+(0.63*vdd-(0.2+1*step)/2))/2}
-.nodeset v(xdut1.xcore.xls.rn1)={(0.2+1*step)+1*((0.42*vdd)-(0.2+1*step))/4} v(xdut1.xcore.xls.rn2)={(0.2+1*step)+2*((0.42*vdd)-(0.2+1*step))/4} v(xdut1.xcore.xls.rn3)={(0.2+1*step)+3*((0.42*vdd)-(0.2+1*step))/4} v(xdut1.xcore.xls.rn5)={((0.42*vdd)+(0.63*vdd-(0.2+1*step)/2))/2}
-.nodeset v(xdut2.xcore.xls.fgp)={0.42*vdd} v(xdut2.xcore.xls.fgn)={0.42*vdd} v(xdut2.vfb)={0.63*vdd-(0.2+2*step)/2}
-.nodeset v(xdut2.xcore.xls.rp1)={(0.2+2*step)+1*((0.42*vdd)-(0.2+2*step))/4} v(xdut2.xcore.xls.rp2)={(0.2+2*step)+2*((0.42*vdd)-(0.2+2*step))/4} v(xdut2.xcore.xls.rp3)={(0.2+2*step)+3*((0.42*vdd)-(0.2+2*step))/4} v(xdut2.xcore.xls.rp5)={((0.42*vdd)+(0.63*vdd-(0.2+2*step)/2))/2}
-.nodeset v(xdut2.xcore.xls.rn1)={(0.2+2*step)+1*((0.42*vdd)-(0.2+2*step))/4} v(xdut2.xcore.xls.rn2)={(0.2+2*step)+2*((0.42*vdd)-(0.2+2*step))/4} v(xdut2.xcore.xls.rn3)={(0.2+2*step)+3*((0.42*vdd)-(0.2+2*step))/4} v(xdut2.xcore.xls.rn5)={((0.42*vdd)+(0.63*vdd-(0.2+2*step)/2))/2}
-.nodeset v(xdut3.xcore.xls.fgp)={0.42*vdd} v(xdut3.xcore.xls.fgn)={0.42*vdd} v(xdut3.vfb)={0.63*vdd-(0.2+3*step)/2}
-.nodeset v(xdut3.xcore.xls.rp1)={(0.2+3*step)+1*((0.42*vdd)-(0.2+3*step))/4} v(xdut3.xcore.xls.rp2)={(0.2+3*step)+2*((0.42*vdd)-(0.2+3*step))/4} v(xdut3.xcore.xls.rp3)={(0.2+3*step)+3*((0.42*vdd)-(0.2+3*step))/4} v(xdut3.xcore.xls.rp5)={((0.42*vdd)+(0.63*vdd-(0.2+3*step)/2))/2}
-.nodeset v(xdut3.xcore.xls.rn1)={(0.2+3*step)+1*((0.42*vdd)-(0.2+3*step))/4} v(xdut3.xcore.xls.rn2)={(0.2+3*step)+2*((0.42*vdd)-(0.2+3*step))/4} v(xdut3.xcore.xls.rn3)={(0.2+3*step)+3*((0.42*vdd)-(0.2+3*step))/4} v(xdut3.xcore.xls.rn5)={((0.42*vdd)+(0.63*vdd-(0.2+3*step)/2))/2}
-.nodeset v(xdut4.xcore.xls.fgp)={0.42*vdd} v(xdut4.xcore.xls.fgn)={0.42*vdd} v(xdut4.vfb)={0.63*vdd-(0.2+4*step)/2}
-.nodeset v(xdut4.xcore.xls.rp1)={(0.2+4*step)+1*((0.42*vdd)-(0.2+4*step))/4} v(xdut4.xcore.xls.rp2)={(0.2+4*step)+2*((0.42*vdd)-(0.2+4*step))/4} v(xdut4.xcore.xls.rp3)={(0.2+4*step)+3*((0.42*vdd)-(0.2+4*step))/4} v(xdut4.xcore.xls.rp5)={((0.42*vdd)+(0.63*vdd-(0.2+4*step)/2))/2}
-.nodeset v(xdut4.xcore.xls.rn1)={(0.2+4*step)+1*((0.42*vdd)-(0.2+4*step))/4} v(xdut4.xcore.xls.rn2)={(0.2+4*step)+2*((0.42*vdd)-(0.2+4*step))/4} v(xdut4.xcore.xls.rn3)={(0.2+4*step)+3*((0.42*vdd)-(0.2+4*step))/4} v(xdut4.xcore.xls.rn5)={((0.42*vdd)+(0.63*vdd-(0.2+4*step)/2))/2}
 
 .control
 set wr_singlescale

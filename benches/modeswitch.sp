@@ -1,5 +1,6 @@
 * BUCOR mode change, fast toggled both ways at three input levels
 .include cells/bucor.spice
+.param ibias=1u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -11,21 +12,21 @@ vfast fastsrc 0 pwl(0 0 20u 0 20.001u {vdd} 120u {vdd} 120.001u 0)
 rfast fastsrc fast 1k
 
 * BUFFERS
-iib0 vdd ibias0 1u
+iib0 vdd ibias0 {ibias}
 rib0 vdd ibias0 100Meg
 vin0 insrc0 0 0.1
 rin0 insrc0 inp0 1k
 xdut0 inp0 out0 out0 fast ibias0 vdd vss bucor
 cl0 out0 0 2p
 
-iib1 vdd ibias1 1u
+iib1 vdd ibias1 {ibias}
 rib1 vdd ibias1 100Meg
 vin1 insrc1 0 {vdd/2}
 rin1 insrc1 inp1 1k
 xdut1 inp1 out1 out1 fast ibias1 vdd vss bucor
 cl1 out1 0 2p
 
-iib2 vdd ibias2 1u
+iib2 vdd ibias2 {ibias}
 rib2 vdd ibias2 100Meg
 vin2 insrc2 0 {vdd-0.1}
 rin2 insrc2 inp2 1k
@@ -39,19 +40,6 @@ evcs1 vcs1 0 xdut1.xcore.vcs 0 1
 evcsref1 vcsref1 0 xdut1.xcore.vcs_ref 0 1
 evcs2 vcs2 0 xdut2.xcore.vcs 0 1
 evcsref2 vcsref2 0 xdut2.xcore.vcs_ref 0 1
-
-* OPERATING POINT
-* The kit's poly resistor lets Newton wander to a false point of thousands of volts on the
-* floating gates, so the divider nodes start from where the replica puts them.
-.nodeset v(xdut0.xcore.xls.fgp)={0.42*vdd} v(xdut0.xcore.xls.fgn)={0.42*vdd} v(xdut0.vfb)={0.63*vdd-(0.1)/2}
-.nodeset v(xdut0.xcore.xls.rp1)={(0.1)+1*((0.42*vdd)-(0.1))/4} v(xdut0.xcore.xls.rp2)={(0.1)+2*((0.42*vdd)-(0.1))/4} v(xdut0.xcore.xls.rp3)={(0.1)+3*((0.42*vdd)-(0.1))/4} v(xdut0.xcore.xls.rp5)={((0.42*vdd)+(0.63*vdd-(0.1)/2))/2}
-.nodeset v(xdut0.xcore.xls.rn1)={(0.1)+1*((0.42*vdd)-(0.1))/4} v(xdut0.xcore.xls.rn2)={(0.1)+2*((0.42*vdd)-(0.1))/4} v(xdut0.xcore.xls.rn3)={(0.1)+3*((0.42*vdd)-(0.1))/4} v(xdut0.xcore.xls.rn5)={((0.42*vdd)+(0.63*vdd-(0.1)/2))/2}
-.nodeset v(xdut1.xcore.xls.fgp)={0.42*vdd} v(xdut1.xcore.xls.fgn)={0.42*vdd} v(xdut1.vfb)={0.63*vdd-(vdd/2)/2}
-.nodeset v(xdut1.xcore.xls.rp1)={(vdd/2)+1*((0.42*vdd)-(vdd/2))/4} v(xdut1.xcore.xls.rp2)={(vdd/2)+2*((0.42*vdd)-(vdd/2))/4} v(xdut1.xcore.xls.rp3)={(vdd/2)+3*((0.42*vdd)-(vdd/2))/4} v(xdut1.xcore.xls.rp5)={((0.42*vdd)+(0.63*vdd-(vdd/2)/2))/2}
-.nodeset v(xdut1.xcore.xls.rn1)={(vdd/2)+1*((0.42*vdd)-(vdd/2))/4} v(xdut1.xcore.xls.rn2)={(vdd/2)+2*((0.42*vdd)-(vdd/2))/4} v(xdut1.xcore.xls.rn3)={(vdd/2)+3*((0.42*vdd)-(vdd/2))/4} v(xdut1.xcore.xls.rn5)={((0.42*vdd)+(0.63*vdd-(vdd/2)/2))/2}
-.nodeset v(xdut2.xcore.xls.fgp)={0.42*vdd} v(xdut2.xcore.xls.fgn)={0.42*vdd} v(xdut2.vfb)={0.63*vdd-(vdd-0.1)/2}
-.nodeset v(xdut2.xcore.xls.rp1)={(vdd-0.1)+1*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xcore.xls.rp2)={(vdd-0.1)+2*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xcore.xls.rp3)={(vdd-0.1)+3*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xcore.xls.rp5)={((0.42*vdd)+(0.63*vdd-(vdd-0.1)/2))/2}
-.nodeset v(xdut2.xcore.xls.rn1)={(vdd-0.1)+1*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xcore.xls.rn2)={(vdd-0.1)+2*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xcore.xls.rn3)={(vdd-0.1)+3*((0.42*vdd)-(vdd-0.1))/4} v(xdut2.xcore.xls.rn5)={((0.42*vdd)+(0.63*vdd-(vdd-0.1)/2))/2}
 
 .control
 set wr_singlescale

@@ -1,11 +1,12 @@
 * BUCOR input offset from the operating point
 .include cells/bucor.spice
-.param fast=1 vcm=0.9
+.param fast=1 level=0.5 ibias=1u
+.param vcm={0.1+level*(vdd-0.2)}
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ibias 1u
+iib vdd ibias {ibias}
 rib vdd ibias 100Meg
 vfast fastsrc 0 {fast*vdd}
 rfast fastsrc fast 1k
@@ -18,12 +19,8 @@ rin insrc inp 1k
 xdut inp out out fast ibias vdd vss bucor
 cl out 0 2p
 
-* OPERATING POINT
-* The kit's poly resistor lets Newton wander to a false point of thousands of volts on the
-* floating gates, so the divider nodes start from where the replica puts them.
-.nodeset v(xdut.xcore.xls.fgp)={0.42*vdd} v(xdut.xcore.xls.fgn)={0.42*vdd} v(xdut.vfb)={0.63*vdd-(vcm)/2}
-.nodeset v(xdut.xcore.xls.rp1)={(vcm)+1*((0.42*vdd)-(vcm))/4} v(xdut.xcore.xls.rp2)={(vcm)+2*((0.42*vdd)-(vcm))/4} v(xdut.xcore.xls.rp3)={(vcm)+3*((0.42*vdd)-(vcm))/4} v(xdut.xcore.xls.rp5)={((0.42*vdd)+(0.63*vdd-(vcm)/2))/2}
-.nodeset v(xdut.xcore.xls.rn1)={(vcm)+1*((0.42*vdd)-(vcm))/4} v(xdut.xcore.xls.rn2)={(vcm)+2*((0.42*vdd)-(vcm))/4} v(xdut.xcore.xls.rn3)={(vcm)+3*((0.42*vdd)-(vcm))/4} v(xdut.xcore.xls.rn5)={((0.42*vdd)+(0.63*vdd-(vcm)/2))/2}
+* Gear integration, so the transient op ends on the DC point to a few nV.
+.option method=gear
 
 .control
 set filetype=ascii

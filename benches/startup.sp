@@ -1,6 +1,6 @@
 * BUCOR start-up, VDD ramped from 0 in 100 us at three input levels, then 500 us for the dividers to settle
 .include cells/bucor.spice
-.param fast=1
+.param fast=1 ibias=1u
 
 * SUPPLIES AND BIAS
 * The reference current ramps with the supply, as a bias generator on the same rail would.
@@ -10,21 +10,21 @@ vfast fastsrc 0 pwl(0 0 100u {fast*vdd})
 rfast fastsrc fast 1k
 
 * BUFFERS
-iib0 vdd ibias0 pwl(0 0 100u 1u)
+iib0 vdd ibias0 pwl(0 0 100u {ibias})
 rib0 vdd ibias0 100Meg
 vin0 insrc0 0 0.1
 rin0 insrc0 inp0 1k
 xdut0 inp0 out0 out0 fast ibias0 vdd vss bucor
 cl0 out0 0 2p
 
-iib1 vdd ibias1 pwl(0 0 100u 1u)
+iib1 vdd ibias1 pwl(0 0 100u {ibias})
 rib1 vdd ibias1 100Meg
 vin1 insrc1 0 {vdd/2}
 rin1 insrc1 inp1 1k
 xdut1 inp1 out1 out1 fast ibias1 vdd vss bucor
 cl1 out1 0 2p
 
-iib2 vdd ibias2 pwl(0 0 100u 1u)
+iib2 vdd ibias2 pwl(0 0 100u {ibias})
 rib2 vdd ibias2 100Meg
 vin2 insrc2 0 {vdd-0.1}
 rin2 insrc2 inp2 1k
@@ -38,12 +38,6 @@ evcs1 vcs1 0 xdut1.xcore.vcs 0 1
 evcsref1 vcsref1 0 xdut1.xcore.vcs_ref 0 1
 evcs2 vcs2 0 xdut2.xcore.vcs 0 1
 evcsref2 vcsref2 0 xdut2.xcore.vcs_ref 0 1
-
-* OPERATING POINT
-* The supply starts at 0 V, where the floating gates take a third of each input.
-.nodeset v(xdut0.xcore.xls.fgp)={(0.1)/3} v(xdut0.xcore.xls.fgn)={(0.1)/3} v(xdut0.vfb)=0
-.nodeset v(xdut1.xcore.xls.fgp)={(vdd/2)/3} v(xdut1.xcore.xls.fgn)={(vdd/2)/3} v(xdut1.vfb)=0
-.nodeset v(xdut2.xcore.xls.fgp)={(vdd-0.1)/3} v(xdut2.xcore.xls.fgn)={(vdd-0.1)/3} v(xdut2.vfb)=0
 
 .control
 set wr_singlescale

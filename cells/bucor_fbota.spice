@@ -33,17 +33,4 @@ xmpcoc vfb ib sco vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 
 * VFB LOAD
 xcvfb vfb vss sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58  ; 3.0 pF holds vfb against the input step coupled through the dividers
 
-* WIRING
-cw_tail tail vss 5f
-cw_vbn vbn vss 5f
-cw_da da vss 5f
-cw_db db vss 5f
-cw_dc dc vss 5f
-cw_sa sa vss 5f
-cw_so so vss 5f
-cw_sb sb vss 5f
-cw_sbo sbo vss 5f
-cw_sc sc vss 5f
-cw_sco sco vss 5f
-cw_vfb vfb vss 30f  ; runs to both shifters
 .ends bucor_fbota

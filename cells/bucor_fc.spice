@@ -25,8 +25,8 @@ xmnm2 ns2 nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 p
 
 * COMPENSATION
 * Cc returns into the cascode sources, so no right-half-plane zero appears in either mode.
-xccp dp out sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56  ; 0.7 pF to the PMOS cascode source
-xccn ns1 out sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56  ; 0.7 pF to the NMOS cascode source
+xccp dp out sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88  ; 0.65 pF to the PMOS cascode source, sized for GBW at ss_hot with the drawn floating gates
+xccn ns1 out sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88  ; 0.65 pF to the NMOS cascode source
 
 * WIRING
 cw_pg pg vss 10f

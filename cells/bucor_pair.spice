@@ -1,4 +1,4 @@
-.subckt bucor_pair gp gn dp dn vcs vcs_ref ib vdd vss
+.subckt bucor_pair gp gn dp dn vcs vcs_ref vref gr ib vdd vss
 
 * INPUT PAIR
 xm1 dp gp vcs vss sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58  ; 50 um2 for 0.67 mV sigma, weak inversion at 6 uA
@@ -12,8 +12,7 @@ xmrtail vcs_ref ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * REPLICA
 xmrp pr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  ; 1 uA for the replica follower source
 xmrpd pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; as the follower sources
-xmrs gr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; 1 uA, a quarter of a follower's
-xmrf vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  ; quarter-width follower at the same density
+xmrs gr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; 1 uA into the replica follower, a quarter of a follower's
 xmr vdd gr vcs_ref vss sky130_fd_pr__nfet_01v8 w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58  ; half of M1 at 3 uA, the density of M1 at 6 uA
 
 * VREF DIVIDER
@@ -23,12 +22,4 @@ xrtop vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=1160
 xrbot vref vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=840
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; filters the divider noise
 
-* WIRING
-cw_vcs vcs vss 20f
-cw_vcs_ref vcs_ref vss 10f
-cw_dp dp vss 15f
-cw_dn dn vss 15f
-cw_gr gr vss 5f
-cw_pr pr vss 5f
-cw_ib ib vss 5f
 .ends bucor_pair

@@ -64,15 +64,40 @@ there. Attempts:
 1. Nodesets on the floating gates and vfb: 12 of 300 offset runs still lost.
 2. The same with ``noopiter``, so that the operating point starts with gmin
    stepping: 1 of 300 lost, with a strip at 27 kV.
-3. The operating point from a 2 ms transient (``optran``): still 1 of 300
-   lost, the step bench lost its references after ``reset``, and the whole
-   run took 18 minutes instead of 2.
+3. The operating point from a 2 ms transient (``optran`` with its default
+   steps): still 1 of 300 lost, the step bench lost its references after
+   ``reset``, and the whole run took 18 minutes instead of 2.
 4. Nodesets on every divider node, the strip junctions included, at the values
    that the replica loop gives, and Newton first: no run of offset (300) or
-   step (60) has been lost since.
+   step (60) lost at tt.
 
-The offset post also fails any run with a node more than 10 mV outside the
-rails, so a false point can never pass as a figure.
+The offset row then moved to every corner at five levels, 1,500 runs, and the
+drawn dividers rename or remove the strip junctions that attempt 4 names. Runs
+of ``signoff sim signoff/bucor.toml offset`` at the five corners:
+
+5. Attempt 4 as it was: 4 of 1,500 lost (ss_cold, level 1). Sample 14 in fast
+   mode had the inn divider at -26.9 kV after gmin stepping.
+6. Source stepping alone from zero (``noopiter gminsteps=0``), no nodesets: 12
+   of 1,500 lost, 10 with ``out of range for ^`` during a step and 2 on the
+   27 kV branch.
+7. Fixed source stepping in 200 and in 500 steps, on those cases: 3 to 5 of 17
+   did not converge, and ngspice then fell back without an error to a 10 us
+   transient, whose end state missed the operating point by up to 0.6 V.
+8. The transient op from power-on alone (``optran 0 0 0 10u 2m 0``), gear
+   integration: 13 of 1,500 lost, all at ff_hot, on the 27 kV branch or with
+   ``timestep too small``. With the supplies ramped by optran, every end
+   state was about 10 mV away from the operating point.
+9. The same with steps of 2 us (``optran 0 0 0 2u 2m 0``): no run lost. On the
+   17 cases that attempts 5 to 8 lost, it gave the offset that Newton gives
+   wherever Newton found the physical point, to 1 nV, and a 1 ms record moved
+   none by more than 20 nV.
+
+Fix: every simulation of the project takes its operating point from attempt 9
+(``[spice] init`` of each configuration). No nodeset is left in any bench, so
+the method is the same on the extracted cells. A transient op starts every
+source from its value at t = 0, so the step bench starts its PWL at the level
+of each reference point. An offset run takes about 3 s instead of 0.7 s. The
+offset post still fails any run with a node more than 10 mV outside the rails.
 
 Offset sigma of 13 mV
 ---------------------

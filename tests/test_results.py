@@ -83,3 +83,30 @@ def test_garbled_value_fails(tmp_path):
     root = project(tmp_path, [("gain", "tt fast=1", "n/a")])
     with pytest.raises(ValueError):
         results.table(root / "signoff" / "x.toml", root / "values.csv", root / "signoff" / "pending", "r")
+
+
+def test_drawn_cells_mark_the_figures_extracted(tmp_path):
+    root = project(tmp_path, [("gain", "tt fast=1", 70.0)])
+    config = root / "signoff" / "x.toml"
+    plain = results.table(config, root / "values.csv", root / "signoff" / "pending", "r")
+    assert cells(plain, "gain")[-2] == "schematic" and "no block is extracted yet" in plain
+    config.write_text(config.read_text() + '[[cell]]\nname = "cell_a"\nlayout = "a.gds"\n')
+    text = results.table(config, root / "values.csv", root / "signoff" / "pending", "r")
+    assert cells(text, "gain")[-2] == "extracted core" and cells(text, "offset")[-2] == ""
+    assert "cell_a from their extracted layouts" in text
+
+
+def test_cell_runs_add_their_own_rows(tmp_path):
+    root = project(tmp_path, [("gain", "tt fast=1", 70.0)])
+    cell_config = root / "signoff" / "cell_a.toml"
+    cell_config.write_text('[[spec]]\nname = "own"\nfigure = "bench.x_db"\nmin = 60\n')
+    cell_values = root / "cell_values.csv"
+    cell_values.write_text("row,where,value,unit,netlist\nown,tt,66.5,dB,extracted\nown,ff_hot,59.0,dB,extracted\n")
+    text = results.table(root / "signoff" / "x.toml", root / "values.csv", root / "signoff" / "pending", "r",
+                         [(cell_config, cell_values)])
+    own = cells(text, "cell_a")
+    assert own[1] == "own" and own[4] == "66.5" and own[6] == "59" and own[-1] == "missed"
+    cell_values.write_text("row,where,value,unit,netlist\nother,tt,66.5,dB,extracted\n")
+    with pytest.raises(ValueError, match="no figure of row own"):
+        results.table(root / "signoff" / "x.toml", root / "values.csv", root / "signoff" / "pending", "r",
+                      [(cell_config, cell_values)])

@@ -22,6 +22,12 @@ def rows(config):
     return found + data.get("spec", [])
 
 
+def drawn(config):
+    """The cells that a configuration simulates from their extracted layout."""
+    data = tomllib.loads(config.read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
 def pending(path):
     keys = {}
     for line in path.read_text().splitlines():
@@ -53,18 +59,33 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def table(config, values_csv, pending_path, run):
+def read_values(values_csv):
     values = {}
     with open(values_csv) as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
             values.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+    return values
+
+
+def table(config, values_csv, pending_path, run, cell_runs=()):
+    """The results section: the whole buffer's rows, then one row of each drawn cell's own configuration.
+
+    cell_runs holds (configuration, values.csv) pairs of the drawn cells' own runs."""
+    values = read_values(values_csv)
     open_rows = pending(pending_path)
+    extracted = drawn(config)
+    if extracted:
+        source = (f"{', '.join(extracted)} from their extracted layouts, the other blocks from schematics "
+                  "with estimated wire loads")
+    else:
+        source = "Schematic netlists with estimated wire loads; no block is extracted yet"
+    netlist = "extracted core" if extracted else "schematic"
     lines = [BEGIN, "",
              f"Worst figure of each row at each corner, over both modes and every level and sample that the row "
-             f"sets. Run: {run}. Schematic netlists with estimated wire loads; no block is extracted yet.", "",
-             "| Row | Unit | Limit | " + " | ".join(CORNERS) + " | Status |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+             f"sets. Run: {run}. Netlists: {source}.", "",
+             "| Row | Unit | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows(config):
         name = row["name"]
         measured = values.get(name, {})
@@ -78,7 +99,27 @@ def table(config, values_csv, pending_path, run):
             bad = worst(row, figures)
             met = ("max" not in row or bad <= row["max"]) and ("min" not in row or bad >= row["min"])
             status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {row.get('unit', '')} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
+        if row.get("out_of_reach") and status != "met":
+            status = "out of reach"
+        used = netlist if measured else ""
+        lines.append(f"| {name} | {row.get('unit', '')} | {limit(row)} | " + " | ".join(cells)
+                     + f" | {used} | {status} |")
+    if cell_runs:
+        lines += ["", "Own row of each drawn cell, from its own configuration's run on the extracted layout "
+                  "(corners tt, ss_cold and ff_hot of that configuration).", "",
+                  "| Cell | Row | Unit | Limit | tt | ss_cold | ff_hot | Status |", "|---|---|---|---|---|---|---|---|"]
+        for cell_config, cell_values in cell_runs:
+            found = read_values(cell_values)
+            for row in rows(cell_config):
+                measured = found.get(row["name"])
+                if not measured:
+                    raise ValueError(f"{cell_values} has no figure of row {row['name']}")
+                figures = [v for per in measured.values() for v in per]
+                bad = worst(row, figures)
+                met = ("max" not in row or bad <= row["max"]) and ("min" not in row or bad >= row["min"])
+                cells = [number(worst(row, measured[c])) if c in measured else "" for c in ("tt", "ss_cold", "ff_hot")]
+                lines.append(f"| {cell_config.stem} | {row['name']} | {row.get('unit', '')} | {limit(row)} | "
+                             + " | ".join(cells) + f" | {'met' if met else 'missed'} |")
     lines += ["", END]
     return "\n".join(lines)
 
@@ -89,9 +130,17 @@ def main():
     parser.add_argument("--values", default="build/signoff/bucor/spec/values.csv", type=pathlib.Path)
     parser.add_argument("--pending", default="signoff/pending", type=pathlib.Path)
     parser.add_argument("--readme", default="README.md", type=pathlib.Path)
+    parser.add_argument("--cell", action="append", default=[], metavar="CONFIG",
+                        help="a drawn cell's configuration, whose values come from build/signoff/NAME/spec")
     options = parser.parse_args()
     if not options.values.exists():
         sys.exit(f"{options.values} is missing: run `make signoff` first")
+    cell_runs = []
+    for path in map(pathlib.Path, options.cell):
+        values = pathlib.Path("build/signoff") / path.stem / "spec" / "values.csv"
+        if not values.exists():
+            sys.exit(f"{values} is missing: run `signoff run {path}` first")
+        cell_runs.append((path, values))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     day = datetime.date.fromtimestamp(options.values.stat().st_mtime).isoformat()
     run = f"`signoff run {options.config}` of {day} on commit {commit or 'unknown'}"
@@ -99,7 +148,7 @@ def main():
     if BEGIN not in text or END not in text:
         sys.exit(f"{options.readme} has no results markers")
     new = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END),
-                 lambda _: table(options.config, options.values, options.pending, run), text, flags=re.S)
+                 lambda _: table(options.config, options.values, options.pending, run, cell_runs), text, flags=re.S)
     options.readme.write_text(new)
 
 

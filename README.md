@@ -47,10 +47,10 @@ vfb_ls, and as bucor, with both on one net.
 | Cell | Holds |
 |---|---|
 | bucor_bias | ibias mirror, mode fingers switched at their gates, mode inverter |
-| bucor_lshift | two pfet_01v8_lvt followers (200/2), dividers of 1.5 pF MIM units and 10 MΩ res_xhigh_po strips |
-| bucor_pair | nfet_01v8 pair (25/2), tail 12 µA or 2.4 µA, replica at a quarter, vref divider |
+| bucor_lshift | two pfet_01v8_lvt followers (200/2) and the replica follower (50/2) in one array, dividers of 0.75 pF MIM units and 10 MΩ res_xhigh_po strips |
+| bucor_pair | nfet_01v8 pair (25/2) and replica device (12.5/2), tail 12 µA or 2.4 µA, replica tail at a quarter, vref divider |
 | bucor_fbota | three-mirror OTA with lvt PMOS inputs, low-voltage cascoded mirrors and a 3 pF load on vfb |
-| bucor_fc | folded cascode into a cascoded NMOS mirror, 2 × 0.7 pF Cc into the cascode sources |
+| bucor_fc | folded cascode into a cascoded NMOS mirror, 2 × 0.65 pF Cc into the cascode sources |
 | bucor_out | lvt output devices, floating class-AB pair and its two translinear stacks |
 
 ## Results
