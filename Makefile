@@ -1,6 +1,6 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN ?= bucor_fbota bucor_lshift
+DRAWN ?= bucor_fbota bucor_lshift bucor_pair
 CONFIG ?= signoff/bucor.toml
 BENCH ?= track
 CORNER ?= tt

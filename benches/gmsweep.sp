@@ -37,8 +37,8 @@ echo "vcm gm" > gmsweep.txt
 foreach frac 0 0.0555556 0.111111 0.166667 0.222222 0.277778 0.333333 0.388889 0.444444 0.5 0.555556 0.611111 0.666667 0.722222 0.777778 0.833333 0.888889 0.944444 1
   alterparam level = $frac
   reset
-  op
-  set vcm = "$&v(cm)"
+  let cmlevel = @vcm[dc]
+  set vcm = "$&cmlevel"
   ac lin 1 100k 100k
   let gm = abs(i(vpg) + i(vng))
   echo "$vcm $&gm" >> gmsweep.txt

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 
@@ -209,3 +211,51 @@ def mode_settling(t, vdd, out, vcs, vcsref, start, end, out_share=0.001, vcs_ban
     out_time, out_settled = settling(t, out, final, band, start, end)
     vcs_time, vcs_settled = settling(t, vcs - vcsref, 0.0, vcs_band, start, end)
     return max(out_time, vcs_time), out_settled and vcs_settled
+
+
+# LOCAL LOOPS
+
+def pole_damping(frequency, impedance, max_step=0.05):
+    """(damping ratio, frequency in Hz) of the least damped complex poles in a driving-point impedance.
+
+    The phase of a pole pair falls by its damping's reciprocal in radians per neper of
+    frequency at its natural frequency, so the steepest fall of phase gives the least damped
+    pair. A pair in the right half-plane raises the phase as steeply and gives a negative
+    ratio. Zeros also bend the phase, but they dip the magnitude where poles peak it, so only
+    features whose log magnitude curves down are taken as poles. A result of 1 means that no
+    pair is underdamped. A single real pole in the right half-plane is not detected.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance)
+    if len(frequency) < 5:
+        raise MeasurementError(f"{len(frequency)} frequencies, too few for an impedance")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the frequencies are not positive and rising")
+    if not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        at = frequency[np.flatnonzero(~np.isfinite(impedance) | (impedance == 0))[0]]
+        raise MeasurementError(f"the impedance is not finite and nonzero at {at:g} Hz")
+    nepers = np.log(frequency)
+    if np.diff(nepers).max() > max_step:
+        raise MeasurementError(f"the frequencies are too far apart to resolve a pole pair (at least "
+                               f"{math.ceil(math.log(10) / max_step)} points a decade are needed)")
+    # A pair too sharp for the sweep still turns the phase by less than 180 deg between two
+    # points, and unwrap only errs when a step comes near that.
+    phase = np.unwrap(np.angle(impedance))
+    if np.abs(np.diff(phase)).max() > math.radians(150):
+        k = int(np.argmax(np.abs(np.diff(phase))))
+        raise MeasurementError(f"the phase moves {math.degrees(abs(phase[k + 1] - phase[k])):.0f} deg between "
+                               f"{frequency[k]:.4g} and {frequency[k + 1]:.4g} Hz, too far to unwrap")
+
+    slope = -np.gradient(phase, nepers)
+    bend = np.gradient(np.gradient(np.log(np.abs(impedance)), nepers), nepers)
+    size = np.abs(slope)
+    for end, name in ((0, "first"), (-1, "last")):
+        if size[end] >= 1:
+            raise MeasurementError(f"the phase still turns by {size[end]:.2f} rad a neper at the {name} frequency "
+                                   f"{frequency[end]:.4g} Hz, so a pole pair may lie beyond the sweep")
+    peaks = np.flatnonzero((size[1:-1] >= size[:-2]) & (size[1:-1] > size[2:]) & (size[1:-1] >= 1)) + 1
+    poles = [k for k in peaks if bend[k] < 0]
+    if not poles:
+        return 1.0, float(frequency[int(np.argmax(slope))])
+    k = min(poles, key=lambda k: 1 / slope[k])
+    return float(min(1.0, 1 / slope[k])), float(frequency[k])

@@ -13,6 +13,7 @@ from bucor.waveforms import read_number, read_raw, read_table
 
 LEAST_SAMPLES = 10
 LEAST_FREQUENCIES = 5
+LOCAL_NODES = ("out", "dp", "ns1", "pg", "ng")
 
 
 # HELPERS
@@ -156,8 +157,35 @@ def startup(folder, options):
     return [("gmloop_err_mv", 1000 * gmloop_error), ("out_err_mv", 1000 * out_error)]
 
 
+def local(folder, options):
+    worst, frequency, suffixes = {}, None, None
+    for node in LOCAL_NODES:
+        table = read_table(folder / f"local_{node}.txt", LEAST_FREQUENCIES)
+        found = sorted((name[1:] for name in table.names if re.fullmatch(r"z\d+", name)), key=int)
+        if not found:
+            raise MeasurementError(f"local_{node}.txt has no impedance columns z0, z1 ...")
+        if frequency is None:
+            frequency, suffixes = table.real("frequency"), found
+        else:
+            other = table.real("frequency")
+            if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-6, atol=0):
+                raise MeasurementError(f"local_{node}.txt and local_{LOCAL_NODES[0]}.txt have different frequencies")
+            if found != suffixes:
+                raise MeasurementError(f"local_{node}.txt and local_{LOCAL_NODES[0]}.txt have different levels")
+        results = []
+        for k in suffixes:
+            try:
+                results.append(measure.pole_damping(frequency, table.complex(f"z{k}")))
+            except MeasurementError as error:
+                raise MeasurementError(f"local_{node}.txt level {k}: {error}") from None
+        worst[node] = min(results)
+    damping, ring = min(worst.values())
+    return ([("damping", damping), ("ring_mhz", ring / 1e6)] +
+            [(f"damping_{node}", value) for node, (value, _) in worst.items()])
+
+
 BENCHES = {"track": track, "loop": loop, "gmloop": loop, "step": step, "gmsweep": gmsweep,
-           "offset": offset, "modeswitch": modeswitch, "startup": startup}
+           "offset": offset, "modeswitch": modeswitch, "startup": startup, "local": local}
 
 
 # COMMAND LINE

@@ -203,3 +203,29 @@ device, 51 nV/rtHz from each follower current source, 45 nV/rtHz from each
 follower and 41 nV/rtHz from each fc top source. The follower sources would need a lower
 gm, which costs the headroom that the step at ss_cold needs. No attempt has
 been made yet.
+
+Local loops underdamped
+-----------------------
+
+The local bench injects a small AC current into out, dp, ns1, pg and ng of the
+unity-gain buffer at three input levels and reads the damping ratio of each
+pole pair from the closed-loop impedance. At 0.95 uA of ibias every corner is
+stable (no pole pair in the right half-plane), but the loop of Cc through the
+cascode sources and the output stage is underdamped. On the schematic, the
+least damping ratio was 0.22 to 0.32 near 45 MHz in fast mode and 0.15 to 0.16
+near 15 MHz in low-power mode, against 0.4 (the own rows local_damping_fast and
+local_damping_lp). A load step at out rang at the same frequencies. The cascode
+source pole, gm of the cascode over the capacitance at dp with Cc, sits below
+the local loop's crossover, gm_out Cc / (C_pg CL). Attempts, each on a scratch
+copy of the schematic:
+
+1. 0.3 pF from pg to vdd and from ng to vss: the least damping rose to 0.41
+   (ff_hot, low power), but pm_fast at ff_cold and 1.2 uA fell to 54.6 degrees.
+2. 0.5 pF in the same places: 0.55 or more at the corners run, pm_fast 49.7
+   degrees.
+3. 5 kohm of res_high_po in series with each Cc: 0.125 in both modes at tt,
+   worse than without.
+
+Both rows stay in signoff/pending with their figures. The fix must raise the
+cascode source pole (cascode current, the capacitance at dp) rather than load
+pg and ng, because the main loop's phase margin has no room for the latter.

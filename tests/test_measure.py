@@ -370,12 +370,75 @@ def test_mode_edges_refuse_a_second_pulse():
         measure.mode_edges(t, fast, np.full_like(t, 1.8))
 
 
+# LOCAL LOOPS
+
+def pair(frequency, damping, natural):
+    x = 1j * frequency / natural
+    return 1 / (x * x + 2 * damping * x + 1)
+
+
+LOCAL_SWEEP = np.logspace(3, 10, 701)
+
+
+@pytest.mark.parametrize("damping", [0.1, 0.3, 0.6, -0.2])
+def test_pole_damping_of_one_pair(damping):
+    # a capacitive node with the pair on top of its own pole
+    impedance = 1e4 * pair(LOCAL_SWEEP, damping, 20e6) / (1 + 1j * LOCAL_SWEEP / 1e5)
+    found, frequency = measure.pole_damping(LOCAL_SWEEP, impedance)
+    assert found == pytest.approx(damping, rel=0.03)
+    assert frequency == pytest.approx(20e6, rel=0.03)
+
+
+
+@pytest.mark.parametrize("damping", [0.004, -0.004])
+def test_pole_damping_of_a_pair_sharper_than_the_sweep(damping):
+    # the phase turns by over 90 deg between two points, and the sign must survive
+    frequency = np.logspace(3, 10, 701)
+    found, _ = measure.pole_damping(frequency, 1e3 * pair(frequency, damping, 20e6))
+    assert 0 < found / damping and abs(found) < 0.05
+
+@pytest.mark.parametrize("low, high", [(0.25, 0.5), (0.5, 0.25)])
+def test_pole_damping_takes_the_least_damped_pair(low, high):
+    impedance = 1e3 * pair(LOCAL_SWEEP, low, 2e6) * pair(LOCAL_SWEEP, high, 80e6)
+    found, frequency = measure.pole_damping(LOCAL_SWEEP, impedance)
+    assert found == pytest.approx(min(low, high), rel=0.03)
+    assert frequency == pytest.approx(2e6 if low < high else 80e6, rel=0.03)
+
+
+def test_pole_damping_ignores_zeros():
+    # complex zeros turn the phase as fast as poles would, but notch the magnitude
+    poles = (1 + 1j * LOCAL_SWEEP / 1e4) * (1 + 1j * LOCAL_SWEEP / 3e9)
+    impedance = 1e3 / pair(LOCAL_SWEEP, 0.1, 5e6) / poles
+    assert measure.pole_damping(LOCAL_SWEEP, impedance)[0] == 1.0
+    growing = 1e3 / pair(LOCAL_SWEEP, -0.1, 5e6) / poles
+    assert measure.pole_damping(LOCAL_SWEEP, growing)[0] == 1.0
+
+
+def test_pole_damping_without_a_pair():
+    impedance = 1e3 / (1 + 1j * LOCAL_SWEEP / 1e5) / (1 + 1j * LOCAL_SWEEP / 3e7)
+    assert measure.pole_damping(LOCAL_SWEEP, impedance)[0] == 1.0
+
+
+@pytest.mark.parametrize("frequency, impedance, reason", [
+    (LOCAL_SWEEP[:4], pair(LOCAL_SWEEP[:4], 0.3, 1e6), "too few"),
+    (LOCAL_SWEEP[::-1], pair(LOCAL_SWEEP, 0.3, 1e6), "positive and rising"),
+    (LOCAL_SWEEP, np.where(LOCAL_SWEEP > 1e6, np.nan, 1.0) * pair(LOCAL_SWEEP, 0.3, 1e6), "not finite"),
+    (LOCAL_SWEEP[::10], pair(LOCAL_SWEEP[::10], 0.3, 1e6), "too far apart"),
+    (LOCAL_SWEEP, pair(LOCAL_SWEEP, 0.1, 1e10), "beyond the sweep"),
+    (LOCAL_SWEEP, pair(LOCAL_SWEEP, 0.3, 1e6) * np.where(LOCAL_SWEEP > 3e7, -1, 1), "too far to unwrap"),
+])
+def test_pole_damping_refuses(frequency, impedance, reason):
+    with pytest.raises(MeasurementError, match=reason):
+        measure.pole_damping(frequency, impedance)
+
+
 # CASES REPRODUCED
 
 @pytest.mark.parametrize("case, deck, outputs", [
     ("tian", "loop.sp", ["loop_v.txt", "loop_i.txt"]),
     ("step", "step.sp", ["step.txt", "step_ref.txt"]),
     ("offset", "offset.sp", ["offset.ascii", "runaway.ascii"]),
+    ("local", "local.sp", ["local_out.txt", "local_dp.txt", "local_ns1.txt", "local_pg.txt", "local_ng.txt"]),
 ])
 def test_cases_are_what_ngspice_writes(tmp_path, case, deck, outputs):
     ngspice = shutil.which("ngspice")

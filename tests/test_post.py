@@ -132,6 +132,22 @@ def startup_files(folder, errors):
     write_table(folder / "startup.txt", columns)
 
 
+def tank(frequency, damping, natural=16e6, resistance=1e3):
+    """Impedance of a parallel RLC tank of the given damping, negative for poles in the right half-plane."""
+    x = 1j * np.asarray(frequency) / natural
+    return resistance * 2 * damping * x / (x * x + 2 * damping * x + 1)
+
+
+def local_files(folder, dampings=None, frequency=None):
+    frequency = np.logspace(4, 9.5, 551) if frequency is None else frequency
+    dampings = dampings or {}
+    for node in post.LOCAL_NODES:
+        columns = {"frequency": frequency}
+        for k, damping in enumerate(dampings.get(node, (0.6, 0.6, 0.6))):
+            columns[f"z{k}"] = tank(frequency, damping)
+        write_table(folder / f"local_{node}.txt", columns)
+
+
 # TRACK
 
 @pytest.mark.parametrize("amplitudes", [[0.006, 0.003], [0.003, 0.006]])
@@ -310,6 +326,50 @@ def test_startup_worst_level(capsys, tmp_path, errors):
     assert found == {"gmloop_err_mv": pytest.approx(4, abs=1e-3), "out_err_mv": pytest.approx(7, abs=1e-3)}
 
 
+# LOCAL LOOPS
+
+def test_local_of_the_tank_case(capsys, tmp_path):
+    for node in post.LOCAL_NODES:
+        shutil.copy(CASES / "local" / f"local_{node}.txt", tmp_path)
+    found = passed(capsys, "local", "--dir", tmp_path)
+    assert found == {"damping": pytest.approx(0.2, rel=0.02), "ring_mhz": pytest.approx(15.92, rel=0.02),
+                     "damping_out": pytest.approx(0.3, rel=0.02), "damping_dp": pytest.approx(0.35, rel=0.02),
+                     "damping_ns1": pytest.approx(0.2, rel=0.02), "damping_pg": pytest.approx(0.25, rel=0.02),
+                     "damping_ng": pytest.approx(0.8, rel=0.02)}
+
+
+@pytest.mark.parametrize("dampings, node", [
+    ({"out": (0.5, 0.25, 0.5), "ng": (0.5, 0.5, 0.35)}, "out"),
+    ({"out": (0.5, 0.35, 0.5), "ng": (0.5, 0.5, 0.25)}, "ng"),
+])
+def test_local_worst_node_and_level(capsys, tmp_path, dampings, node):
+    local_files(tmp_path, dampings)
+    found = passed(capsys, "local", "--dir", tmp_path)
+    assert found["damping"] == pytest.approx(0.25, rel=0.02)
+    assert found[f"damping_{node}"] == pytest.approx(0.25, rel=0.02)
+    assert found["damping_dp"] == pytest.approx(0.6, rel=0.02)
+
+
+def test_local_growing_ring_is_negative(capsys, tmp_path):
+    local_files(tmp_path, {"pg": (0.5, -0.1, 0.3)})
+    found = passed(capsys, "local", "--dir", tmp_path)
+    assert found["damping"] == pytest.approx(-0.1, rel=0.05)
+    assert found["damping_pg"] == found["damping"]
+
+
+def test_local_files_must_share_frequencies(capsys, tmp_path):
+    local_files(tmp_path)
+    (tmp_path / "other").mkdir()
+    local_files(tmp_path / "other", frequency=np.logspace(4, 9.5, 552))
+    shutil.copy(tmp_path / "other" / "local_ns1.txt", tmp_path)
+    assert "different frequencies" in refused(capsys, "local", "--dir", tmp_path)
+
+
+def test_local_needs_a_fine_sweep(capsys, tmp_path):
+    local_files(tmp_path, frequency=np.logspace(4, 9.5, 56))
+    assert "too far apart" in refused(capsys, "local", "--dir", tmp_path)
+
+
 # BROKEN INPUTS
 
 def drop_column(path, name):
@@ -347,6 +407,7 @@ BENCH_FILES = {
     "gmsweep": (gmsweep_files, "gmsweep.txt", "gm"),
     "modeswitch": (lambda folder: mode_files(folder, [(1e-6, 1e-6), (1e-6, 1e-6)]), "modeswitch.txt", "v(vcsref1)"),
     "startup": (lambda folder: startup_files(folder, [(0.001, 0.001)]), "startup.txt", "v(vcs0)"),
+    "local": (local_files, "local_dp.txt", "z1"),
 }
 
 
