@@ -29,7 +29,7 @@ clean:
 	rm -rf build
 
 results:
-	$(PYTHON) tools/results.py
+	$(PYTHON) tools/results.py $(foreach cell,$(DRAWN),--cell signoff/$(cell).toml)
 
 crossings:
 	@for fast in 0 1; do \
@@ -39,4 +39,5 @@ crossings:
 
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
-	$(PYTHON) tools/plots.py --run "signoff run of $$(date +%F) on $$(git log -1 --format=%h -- cells benches signoff/bucor.toml), schematic netlists"
+	$(PYTHON) tools/plots.py --run "signoff run of $$(date +%F) on $$(git log -1 --format=%h -- cells benches layout signoff/bucor.toml), extracted core"
+	$(KLAYOUT_PYTHON) layout/draw_core.py $(DRAWN) --png doc/plots

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any design work against the specification and the
 locked rows, by working concrete cases through it by hand. A second reading of
-the plan added the mode controller case at the end. The table keeps each
-failing case, its severity, what was done about it and the run that covers it.
-Figures in the last column come from the ``signoff run signoff/bucor.toml`` of
-2026-12-25 on commit 520d6a5, schematic netlists.
+the plan added the mode controller case, and the review of the first circuit
+added cases 11 to 15. The table keeps each failing case, its severity, what was
+done about it and the run that covers it. Figures in the last column of cases
+1 to 10 come from the ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit
+520d6a5, schematic netlists. Cases 11 to 15 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +101,49 @@ Figures in the last column come from the ``signoff run signoff/bucor.toml`` of
        samples need fast and ready both high. The controller is not built
        yet, so the rule stands in its pending entry.
      - signoff/pending: ctrl_ready.
+   * - 11
+     - The offset row was measured at tt alone and at fixed common-mode
+       voltages, so the ends of the range moved with the supply and four
+       corners were never sampled.
+     - medium
+     - The row runs at every corner at five levels given as a share of the
+       span, level 0 at 0.1 V and level 1 at VDD - 0.1 V. The offset bench
+       takes the parameter level.
+     - offset: RESULT_OFFSET
+   * - 12
+     - False operating points remained: ss_cold, fast mode, level 1, mismatch
+       sample 14 converged with the inn divider at -26.9 kV with every nodeset
+       in place, and nodesets on the strip junctions do not survive extraction.
+     - high
+     - Every configuration takes its operating points from a transient op from
+       power-on with 2 us steps for 2 ms. No bench holds a nodeset. The offset
+       post still fails any run with a node outside the rails. Nine attempts
+       are recorded in the failure notes.
+     - RESULT_OP
+   * - 13
+     - The drawn floating gates add wiring capacitance to fg, which lowers the
+       input attenuation and the GBW. gbw_fast at ss_hot had 6 % of margin.
+     - high
+     - Cc went from 2 x 0.7 pF to 2 x 0.65 pF. The drawn dividers were then
+       found to differ in their wiring capacitances, which left a tail after a
+       step, and the wiring of the two floating gates was matched net by net.
+     - RESULT_EXTRACTED
+   * - 14
+     - The step under mismatch had no attempt at its cause.
+     - high
+     - Three attempts on the divider strips (wider strips, R divided by four,
+       both), each with 30 samples. None meets, so both rows carry
+       ``out_of_reach`` with the records and stay pending until the divider
+       trim exists.
+     - settle_mc_fast and settle_mc_lp, RESULT_MC
+   * - 15
+     - The local loops of Cc into the cascode sources and of the floating
+       class-AB control are broken by neither Tian probe, and they weaken as
+       the bias falls.
+     - medium
+     - The local bench injects a small AC current into out, dp, ns1, pg and ng
+       at three input levels and reads the damping ratio of every pole pair,
+       at 0.95 uA, the low end of the stated ibias range. The loops are stable
+       at every corner but underdamped. The rows with 0.4 stay pending after
+       three recorded attempts, and rows with 0.1 guard the stability.
+     - RESULT_LOCAL

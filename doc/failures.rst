@@ -154,19 +154,55 @@ through the divider resistors. Attempts:
 Step under mismatch
 -------------------
 
-settle_mc_fast and settle_mc_lp, the rising step with 30 mismatch samples at tt
-and 300 us records, give 105 us and 103 us worst against 2 us and 10 us, with 22
-and 20 samples outside. The samples that miss settle within 2 us to a level a
-few mV from the operating point at 1.5 V and then creep to it with the 64 us
-divider time constant. The kit gives each 10 Mohm strip 0.21 % of resistance
-sigma, so the resistor ratios of the two dividers differ, while the MIM ratios
-match far better. A step moves vin - vfb by 1.5 times its size, and the
-resistive and capacitive solutions then differ by the ratio error times that.
+The rows settle_mc_fast and settle_mc_lp hold the rising step from 0.1 V to
+1.5 V to 2 us (fast mode) and 10 us (low-power mode) in each of 30 mismatch
+samples at tt. Without mismatch the step settled in 0.72 us and 2.13 us on the
+schematic with bucor_fbota extracted. Under mismatch the worst samples took
+110 us and 109 us, and 24 and 22 of the 30 were outside.
 
-No attempt at the cause has been made. Wider strips lower the ratio error only
-with the square root of their area, and the strip capacitance on the floating
-gate grows with it. The divider trim of later work trims each divider's
-resistor ratio. Both rows stay pending with their figures.
+The two compensated dividers of bucor_lshift differ in their resistor ratios.
+The capacitor ratio sets the first response to a step, and the resistor ratio
+takes over with the divider time constant (2R/3)(3C + Cfg), about 64 us. Each
+sample therefore creeps towards its operating point by the ratio difference
+times 1.5 times the step. The kit's res_xhigh_po mismatch of 4.64 %·um over the
+square root of the strip area predicts 3.6 mV of sigma for 0.35 um strips and
+the 1.4 V step, against a band of 1.4 mV. The runs showed 3.4 mV of sigma 3 us
+after the step, decaying with about 60 us.
+
+We changed only the divider strips, on scratch copies of the schematic, and
+ran each copy as ``signoff sim ... step --corner tt --samples 30`` in both
+modes. The seeds are fixed, so every run sees the same draws.
+
+========================  ===========  ===========  ============  ============  ==========
+Divider strips            Nominal      Nominal      Worst fast,   Worst lp,     Tail sigma
+                          fast, us     lp, us       outside 2 us  outside 10    at 3 us
+========================  ===========  ===========  ============  ============  ==========
+w 0.35 um, 10 Mohm        0.72         2.13         110.3, 24     108.9, 22     3.4 mV
+w 0.69 um, 10 Mohm        3.59         8.09         65.1, 26      82.9, 20      1.7 mV
+w 0.69 um, R/4            0.65         4.79         25.9, 21      27.8, 13      2.8 mV
+w 1.41 um, R/4            2.11         26.2         20.0, 30      31.3, 30      1.4 mV
+========================  ===========  ===========  ============  ============  ==========
+
+1. Wider strips at the same resistance (w = 0.69 um, l = 3170.06 um, 4.6 times
+   the area) halve the tail as expected. Each strip then carries 0.21 pF, and
+   the nominal step misses 2 us rising (3.6 us) and falling (4.6 us). The
+   falling step in the low-power mode takes 35 us.
+2. R and 2R divided by four at about the same strip area (w = 0.69 um,
+   l = 792.56 um) shorten the tail to about 16 us. The amplitude stays, so the
+   rows still fail. The input resistance falls to 15 Mohm, the divider noise
+   doubles, and the low-power step slows to 4.8 us rising and 7.6 us falling.
+3. Both together (w = 1.41 um, l = 1692.56 um, 5 times the area) give the
+   smallest tail, but the nominal step misses in both modes, so every sample
+   fails.
+
+Settling within 2 us needs the tail below 1.4 mV in every sample, which means
+about 0.45 mV of sigma. At the same resistance that takes about 57 times the
+present strip area (0.33 mm2) and about 2.4 pF of strip capacitance on each
+floating gate. A shorter divider time constant cannot reach 2 us either,
+because it would need R below 0.3 Mohm. The divider trim of later work sets each
+divider's resistor ratio against its capacitor ratio, so it removes the tail at
+its source. Until it exists both rows stay unmet with these figures (they carry
+``out_of_reach`` with the three records), and the strips stay at w = 0.35 um.
 
 Headroom at ss_cold
 -------------------

@@ -33,7 +33,7 @@ def draw_cell(name, out_dir):
     options = db.SaveLayoutOptions()
     options.select_cell(top.cell_index())
     layout.write(path, options)
-    return path
+    return path, top.dbbox()
 
 
 def render(gds, png):
@@ -72,8 +72,8 @@ def main():
     failed = []
     for name in args.cells:
         try:
-            gds = draw_cell(name, args.out)
-            print(f"{name}: {gds}")
+            gds, box = draw_cell(name, args.out)
+            print(f"{name}: {gds}, {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.0f} um2")
             if args.png:
                 png = os.path.join(args.png, name + ".png")
                 render(gds, png)

@@ -34,6 +34,10 @@ CHAINS = [
 ]
 CHANNEL_PITCH = 0.8
 CHANNEL_WIDTH = 0.4
+BALANCED_TRACKS = [("fgp_1", "fgn_1")]
+FG_CHANNEL = ("shield_low", "fgn", "fgp", "shield_high")  # upward, above the chain tracks
+FG_OVERHANG = 1.2  # past the last floating gate head, beyond the fgp_1 head stub
+FG_TAIL = {"fgp": 0.0, "fgn": 1.0}  # takes up the extra vss capacitance of the longer fgp riser
 
 # FOLLOWERS AND SOURCES
 FOLLOWER_W = 10.0
@@ -286,27 +290,65 @@ def draw(layout):
                                                     (STRIP_FINGERS - 1) * ps.XPOLY_PITCH)
              for index in range(len(STRIPS)) for side in "LR"}
 
-    # Channel spans: inner chain nodes and the floating gates, which come in from the risers
+    # Channel spans of the inner chain nodes
     channel_nets = {}
     for key, net in nets.items():
-        if net in ("inp", "inn", "vfb", "vss"):
+        if net in PLATE_TRACKS or net in FG_TRACKS:
             continue
         channel_nets.setdefault(net, []).append(head_x[key])
-    for net in ("fgp", "fgn"):
-        channel_nets[net].append(fg_x[net][0])
     track_of, track_count = assign_tracks(
         [(net, min(xs) - 0.5, max(xs) + 0.5) for net, xs in channel_nets.items()])
+
+    # The floating gates run on top of the chain tracks between two vss shields, over
+    # the same span, so every chain stub that crosses one of them crosses the other.
+    fg_heads = [head_x[key] for key, net in nets.items() if net in FG_TRACKS]
+    fg_span = (fg_x["fgn"][0] - 0.2, max(fg_heads) + FG_OVERHANG)
+
+    # Every chain track lies between two vss shields, so its capacitance goes to vss in
+    # proportion to its length and not to the other divider.
+    for net in track_of:
+        track_of[net] = 2 * track_of[net] + 1
+    chain_shields = ["shield_%d" % index for index in range(track_count)]
+    for index, net in enumerate(chain_shields):
+        track_of[net] = 2 * index
+    for offset, net in enumerate(FG_CHANNEL):
+        track_of[net] = 2 * track_count + offset
     channel_bottom = top_y + 0.8
-    y_res = channel_bottom + track_count * CHANNEL_PITCH + 0.6 + ps.XPOLY_SLOT[1] + 0.8
+    y_res = (channel_bottom + (2 * track_count + len(FG_CHANNEL)) * CHANNEL_PITCH + 0.6
+             + ps.XPOLY_SLOT[1] + 0.8)
     pads, strip = draw_resistors(cell, x_res, y_res)
 
     def channel_track(net):
         y1 = channel_bottom + track_of[net] * CHANNEL_PITCH
         return y1, y1 + CHANNEL_WIDTH
 
-    for net, xs in channel_nets.items():
+    # The fgn_1 heads are one strip apart and the fgp_1 heads three, so the shorter track
+    # is drawn out about its centre to the length of the other, which matches their
+    # capacitance to the shields.
+    spans = {net: [min(xs) - 0.2, max(xs) + 0.2] for net, xs in channel_nets.items()}
+    for pair in BALANCED_TRACKS:
+        short, long = sorted(pair, key=lambda net: spans[net][1] - spans[net][0])
+        centre = (spans[short][0] + spans[short][1]) / 2
+        half = (spans[long][1] - spans[long][0]) / 2
+        spans[short] = [centre - half, centre + half]
+        for net, (x1, x2) in spans.items():
+            if net != short and track_of[net] == track_of[short]:
+                assert x2 + 0.5 < spans[short][0] or x1 - 0.5 > spans[short][1], net
+
+    for net, (x1, x2) in spans.items():
         y1, y2 = channel_track(net)
-        dv.box(cell, "met2", min(xs) - 0.2, y1, max(xs) + 0.2, y2)
+        dv.box(cell, "met2", x1, y1, x2, y2)
+    for net in FG_TRACKS:
+        y1, y2 = channel_track(net)
+        dv.box(cell, "met2", fg_span[0] - FG_TAIL[net], y1, fg_span[1], y2)
+
+    # Shields run between the vss verticals
+    left_x, right_x = verticals[("vss", "left")], verticals[("vss", "right")]
+    for net in chain_shields + [net for net in FG_CHANNEL if net.startswith("shield")]:
+        y1, y2 = channel_track(net)
+        dv.box(cell, "met2", left_x[0], y1, right_x[1], y2)
+        for x1, x2 in (left_x, right_x):
+            dv.via_stack(cell, x1, y1, x2, y2, "met2", "met3")
 
     # Head stubs
     for key, pad in pads.items():

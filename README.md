@@ -32,11 +32,17 @@ Sections III and IV.
 | inn | in | tied to out by the user |
 | out | out | drives the 2 pF sampling capacitor |
 | fast | in | 1 selects the fast mode, CMOS levels |
-| ibias | in | 1 µA sourced into the pin from a reference |
+| ibias | in | 1 µA sourced into the pin from a reference, 0.95 µA to 1.2 µA |
 
 The input is resistive at DC: 60 MΩ to vfb, which is the same as 40 MΩ to 0.42·VDD, so the input
 current is at most 26 nA at 1.8 V. A source resistance Rs adds an error of Rs·(vin − 0.42·VDD)/40 MΩ,
 0.26 mV at either rail for 10 kΩ.
+
+The rows are judged at 1 µA of ibias. Every locked row of the loop, gmloop, step and track benches
+also holds at 0.95 µA and at 1.2 µA at all five corners (schematic netlists, runs of
+`signoff sim signoff/bucor.toml loop gmloop step track --at ibias=...`). The low end is set by the
+fast-mode GBW at ss_hot, 3.28 MHz at 0.95 µA. At 0.9 µA, with an earlier Cc of 2 × 0.7 pF, it was
+2.93 MHz.
 
 ## Cells
 
