@@ -59,6 +59,33 @@ vfb_ls, and as bucor, with both on one net.
 | bucor_fc | folded cascode into a cascoded NMOS mirror, 2 × 0.65 pF Cc into the cascode sources |
 | bucor_out | lvt output devices, floating class-AB pair and its two translinear stacks |
 
+## Layout
+
+The core is drawn by layout/draw_core.py (`make layout`, KLayout's Python module) on the kit's
+layers, with explicit placement and straight wires, and written to build/gds. Each drawn cell has a
+configuration of its own (signoff/bucor_lshift.toml, signoff/bucor_pair.toml, signoff/bucor_fbota.toml)
+with DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and one row on the cell
+alone. signoff/bucor.toml simulates the three cells from their extracted netlists.
+bucor_fc, bucor_out and bucor_bias stay schematics with estimated wire loads.
+
+| Cell | Size (µm) | Area (µm²) | Matching |
+|---|---|---|---|
+| bucor_lshift | LSHIFT_SIZE | LSHIFT_AREA | MIM units in two rows of eight, every group common-centroid with dummies; 14 serpentine strips, one a 10 MΩ strip, both dividers interleaved with dummies; followers and replica follower as P N R N P |
+| bucor_pair | PAIR_SIZE | PAIR_AREA | pair and replica device as D M1 M2 R M2 M1 D in a ring of substrate taps; tail and replica-tail units interleaved on one centroid |
+| bucor_fbota | FBOTA_SIZE | FBOTA_AREA | input pair as D AABBBBAA D; mirror rows of equal fingers |
+
+The core takes CORE_AREA µm² in all (sizes as printed by `make layout`). The two floating gates
+carry FGP_FF fF and FGN_FF fF of extracted wiring capacitance. What matters for the step is that
+the two dividers keep equal capacitive ratios, because at DC the resistors set both ratios exactly
+and any capacitive difference settles with the 64 µs divider time constant. The wiring of the two
+floating gates and of the strip junctions is therefore shielded and balanced net by net, which
+leaves 4·10⁻⁵ of the input on fgp − fgn at 20 kHz (a simulation of the extracted cell alone with
+both inputs driven and vfb at minus half of them).
+
+![bucor_lshift](doc/plots/bucor_lshift.png)
+![bucor_pair](doc/plots/bucor_pair.png)
+![bucor_fbota](doc/plots/bucor_fbota.png)
+
 ## Results
 
 <!-- results: written by tools/results.py, do not edit by hand -->
@@ -104,8 +131,7 @@ Worst figure of each row at each corner, over both modes and every level and sam
 
 The supply current counts the 1 µA reference. The crossings of the specification's ranges that
 the corners leave out (slow and cold with low passives, fast and hot with high passives, fast and
-hot at 1.62 V) are run outside CI by `make crossings` and recorded in doc/crossings.rst. Every row
-is met there too.
+hot at 1.62 V) are run outside CI by `make crossings` and recorded in doc/crossings.rst.
 
 The main curves, drawn by `make plots` (tools/plots.py) from the same run:
 
@@ -115,9 +141,22 @@ The main curves, drawn by `make plots` (tools/plots.py) from the same run:
 
 Rows marked pending are listed in signoff/pending with their reasons. The rows settle_mc_fast and
 settle_mc_lp show the divider tail under mismatch: the resistor ratios of the two dividers differ
-by about 0.17 % sigma, which leaves up to a few mV that decays with the 64 µs divider time
-constant after a step. It needs the divider trim of later work. Until then a step under mismatch
-settles to 0.1 % within about 105 µs, although the typical part settles within 2 µs.
+by about 0.17 % sigma, which leaves a few mV that decays with the 64 µs divider time constant
+after a step. Three attempts on the strips are recorded in doc/failures.rst, and the divider trim
+of later work is the fix. Until then a step under mismatch settles to 0.1 % within about MC_WORST µs,
+although the typical part settles within 2 µs.
+
+Every operating point of every bench comes from ngspice's transient op, a 2 ms transient from
+power-on in 2 µs steps (`[spice] init` of each configuration). Newton, gmin and source stepping
+each left the physical branch of the kit's res_xhigh_po in a few of the 1,500 offset runs, with
+strips at 27 kV (doc/failures.rst). No bench holds a nodeset.
+
+The local loops that neither Tian probe breaks (Cc into the cascode sources around the output
+stage, and the floating class-AB control) are shown by the local bench: a small AC current into
+out, dp, ns1, pg and ng at three input levels, at the lowest stated ibias of 0.95 µA, gives the
+damping ratio of every pole pair. They are stable at every corner in both modes, with no pole pair
+near the right half-plane (rows local_stable_fast and local_stable_lp), but underdamped near
+45 MHz in fast mode and 15 MHz in low power (rows local_damping_fast and local_damping_lp, pending).
 
 ## Mode controller
 
