@@ -109,7 +109,7 @@ done about it and the run that covers it. Figures in the last column of cases
      - The row runs at every corner at five levels given as a share of the
        span, level 0 at 0.1 V and level 1 at VDD - 0.1 V. The offset bench
        takes the parameter level.
-     - offset: RESULT_OFFSET
+     - offset: 3-sigma worst 18.5 mV at ff_cold, 1,500 runs, extracted core (CI run on commit d5c2b0f).
    * - 12
      - False operating points remained: ss_cold, fast mode, level 1, mismatch
        sample 14 converged with the inn divider at -26.9 kV with every nodeset
@@ -119,7 +119,7 @@ done about it and the run that covers it. Figures in the last column of cases
        power-on with 2 us steps for 2 ms. No bench holds a nodeset. The offset
        post still fails any run with a node outside the rails. Nine attempts
        are recorded in the failure notes.
-     - RESULT_OP
+     - offset: none of 1,500 runs voided, and none of the 60 step samples, extracted core (CI run on commit d5c2b0f).
    * - 13
      - The drawn floating gates add wiring capacitance to fg, which lowers the
        input attenuation and the GBW. gbw_fast at ss_hot had 6 % of margin.
@@ -127,7 +127,7 @@ done about it and the run that covers it. Figures in the last column of cases
      - Cc went from 2 x 0.7 pF to 2 x 0.65 pF. The drawn dividers were then
        found to differ in their wiring capacitances, which left a tail after a
        step, and the wiring of the two floating gates was matched net by net.
-     - RESULT_EXTRACTED
+     - loop: gbw_fast 3.29 MHz at ss_hot, pm_fast 62.6 degrees at ff_cold; step: settle_fast 1.41 us and settle_lp 3.01 us at ss_cold, extracted core (CI run on commit d5c2b0f).
    * - 14
      - The step under mismatch had no attempt at its cause.
      - high
@@ -135,7 +135,7 @@ done about it and the run that covers it. Figures in the last column of cases
        both), each with 30 samples. None meets, so both rows carry
        ``out_of_reach`` with the records and stay pending until the divider
        trim exists.
-     - settle_mc_fast and settle_mc_lp, RESULT_MC
+     - settle_mc_fast and settle_mc_lp, 127 us (23 of 30 outside) and 125 us (20 of 30 outside), extracted core (CI run on commit d5c2b0f).
    * - 15
      - The local loops of Cc into the cascode sources and of the floating
        class-AB control are broken by neither Tian probe, and they weaken as
@@ -146,4 +146,4 @@ done about it and the run that covers it. Figures in the last column of cases
        at 0.95 uA, the low end of the stated ibias range. The loops are stable
        at every corner but underdamped. The rows with 0.4 stay pending after
        three recorded attempts, and rows with 0.1 guard the stability.
-     - RESULT_LOCAL
+     - local: least damping 0.220 in fast mode (ss_cold) and 0.159 in low power (ff_cold), extracted core (CI run on commit d5c2b0f).

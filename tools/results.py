@@ -105,8 +105,8 @@ def table(config, values_csv, pending_path, run, cell_runs=()):
         lines.append(f"| {name} | {row.get('unit', '')} | {limit(row)} | " + " | ".join(cells)
                      + f" | {used} | {status} |")
     if cell_runs:
-        lines += ["", "Own row of each drawn cell, from its own configuration's run on the extracted layout "
-                  "(corners tt, ss_cold and ff_hot of that configuration).", "",
+        lines += ["", "Own row of each drawn cell, from the last `signoff run` of its own configuration on the "
+                  "extracted layout (corners tt, ss_cold and ff_hot of that configuration).", "",
                   "| Cell | Row | Unit | Limit | tt | ss_cold | ff_hot | Status |", "|---|---|---|---|---|---|---|---|"]
         for cell_config, cell_values in cell_runs:
             found = read_values(cell_values)
@@ -141,7 +141,8 @@ def main():
         if not values.exists():
             sys.exit(f"{values} is missing: run `signoff run {path}` first")
         cell_runs.append((path, values))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=options.values.resolve().parent).stdout.strip()
     day = datetime.date.fromtimestamp(options.values.stat().st_mtime).isoformat()
     run = f"`signoff run {options.config}` of {day} on commit {commit or 'unknown'}"
     text = options.readme.read_text()

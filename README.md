@@ -70,12 +70,12 @@ bucor_fc, bucor_out and bucor_bias stay schematics with estimated wire loads.
 
 | Cell | Size (µm) | Area (µm²) | Matching |
 |---|---|---|---|
-| bucor_lshift | LSHIFT_SIZE | LSHIFT_AREA | MIM units in two rows of eight, every group common-centroid with dummies; 14 serpentine strips, one a 10 MΩ strip, both dividers interleaved with dummies; followers and replica follower as P N R N P |
-| bucor_pair | PAIR_SIZE | PAIR_AREA | pair and replica device as D M1 M2 R M2 M1 D in a ring of substrate taps; tail and replica-tail units interleaved on one centroid |
-| bucor_fbota | FBOTA_SIZE | FBOTA_AREA | input pair as D AABBBBAA D; mirror rows of equal fingers |
+| bucor_lshift | 189.84 × 198.46 | 37,676 | MIM units in two rows of eight, every group common-centroid with dummies; 14 serpentine strips, one a 10 MΩ strip, both dividers interleaved with dummies; followers and replica follower as P N R N P |
+| bucor_pair | 160.98 × 26.56 | 4,276 | pair and replica device as D M1 M2 R M2 M1 D in a ring of substrate taps; tail and replica-tail units interleaved on one centroid |
+| bucor_fbota | 50.73 × 62.68 | 3,179 | input pair as D AABBBBAA D; mirror rows of equal fingers |
 
-The core takes CORE_AREA µm² in all (sizes as printed by `make layout`). The two floating gates
-carry FGP_FF fF and FGN_FF fF of extracted wiring capacitance. What matters for the step is that
+The core takes 45,131 µm² in all (sizes as printed by `make layout`). The two floating gates
+carry 315.8 fF and 314.9 fF of extracted wiring capacitance. What matters for the step is that
 the two dividers keep equal capacitive ratios, because at DC the resistors set both ratios exactly
 and any capacitive difference settles with the 64 µs divider time constant. The wiring of the two
 floating gates and of the strip junctions is therefore shielded and balanced net by net, which
@@ -90,42 +90,55 @@ both inputs driven and vfb at minus half of them).
 
 <!-- results: written by tools/results.py, do not edit by hand -->
 
-Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit 520d6a5. Schematic netlists with estimated wire loads; no block is extracted yet.
+Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit d5c2b0f. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
 
-| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|---|
-| main_tt | mV | ≤ 10 | 3.59 |  |  |  |  | met |
-| main | mV | ≤ 10 | 3.59 | 3.51 | 4.15 | 3.39 | 4.05 | met |
-| gm_var_fast | % | ≤ 3 | 0.00574 | 0.00425 | 0.00838 | 0.00629 | 0.00999 | met |
-| gbw_fast | MHz | ≥ 3 | 4.22 | 3.96 | 3.19 | 5.1 | 4.07 | met |
-| gbw_lp | MHz | ≥ 0.6 | 0.968 | 0.879 | 0.726 | 1.18 | 0.954 | met |
-| pm_fast | deg | ≥ 55 | 68.7 | 70.3 | 71.7 | 65.9 | 66.8 | met |
-| pm_lp | deg | ≥ 55 | 72.1 | 73.5 | 74.8 | 69.4 | 70.8 | met |
-| gain_fast | dB | ≥ 66 | 85.1 | 90.8 | 81.9 | 83.2 | 70.1 | met |
-| gain_lp | dB | ≥ 66 | 79.9 | 82.9 | 79.7 | 77.4 | 69.1 | met |
-| gmloop_pm_fast | deg | ≥ 55 | 74.8 | 76.3 | 75.6 | 73.1 | 73.1 | met |
-| gmloop_pm_lp | deg | ≥ 55 | 74.6 | 76.3 | 75.3 | 73 | 72.5 | met |
-| settle_fast | us | ≤ 2 | 0.767 | 1.4 | 1.11 | 0.588 | 0.6 | met |
-| settle_lp | us | ≤ 10 | 2.13 | 2.81 | 2.83 | 1.44 | 1.44 | met |
-| offset | mV | ≥ -20 and ≤ 20 | 16.5 |  |  |  |  | met |
-| idd_fast | uA | ≤ 120 | 82.4 |  |  |  |  | met |
-| idd_lp | uA | ≤ 25 | 21.2 |  |  |  |  | met |
-| startup_gmloop | mV | ≤ 10 | 1.14 | 0.861 | 0.998 | 1.41 | 1.69 | met |
-| startup_out | mV | ≤ 10 | 0.553 | 0.886 | 0.657 | 0.763 | 0.821 | met |
-| model_gbw | % | ≤ 10 |  |  |  |  |  | pending |
-| thd | dB | ≤ -60 |  |  |  |  |  | not built |
-| noise | nV/rtHz | ≤ 150 | 182 | 169 | 209 | 176 | 218 | missed (stretch) |
-| logic_bench |  | ≤ 0 |  |  |  |  |  | pending |
-| logic_reset |  | ≤ 0 |  |  |  |  |  | pending |
-| flow_violations |  | ≤ 0 |  |  |  |  |  | pending |
-| flow_setup | ns | ≥ 0 |  |  |  |  |  | pending |
-| flow_hold | ns | ≥ 0 |  |  |  |  |  | pending |
-| settle_fall_fast | us | ≤ 2 | 1.07 | 1.3 | 1.5 | 0.813 | 0.932 | met |
-| settle_fall_lp | us | ≤ 10 | 2.42 | 3.17 | 3.19 | 1.76 | 1.74 | met |
-| settle_mc_fast | us | ≤ 2 | 105 |  |  |  |  | pending |
-| settle_mc_lp | us | ≤ 10 | 103 |  |  |  |  | pending |
-| mode_to_fast | us | ≤ 2 | 0.651 | 0.655 | 0.782 | 0.587 | 0.71 | met (stretch) |
-| mode_to_lp | us | ≤ 10 | 1.42 | 1.45 | 1.82 | 1.21 | 1.57 | met (stretch) |
+| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| main_tt | mV | ≤ 10 | 3.44 |  |  |  |  | extracted core | met |
+| main | mV | ≤ 10 | 3.44 | 3.34 | 3.96 | 3.27 | 3.91 | extracted core | met |
+| main_burst | mV | ≤ 2 |  |  |  |  |  |  | pending |
+| gm_var_fast | % | ≤ 3 | 0.00483 | 0.00434 | 0.00794 | 0.00749 | 0.00938 | extracted core | met |
+| gbw_fast | MHz | ≥ 3 | 4.33 | 4.08 | 3.29 | 5.19 | 4.16 | extracted core | met |
+| gbw_lp | MHz | ≥ 0.6 | 0.995 | 0.908 | 0.752 | 1.2 | 0.977 | extracted core | met |
+| pm_fast | deg | ≥ 55 | 65.7 | 67.3 | 68.9 | 62.6 | 63.7 | extracted core | met |
+| pm_lp | deg | ≥ 55 | 69.2 | 70.8 | 72.2 | 66.4 | 67.9 | extracted core | met |
+| gain_fast | dB | ≥ 66 | 85.1 | 90.8 | 81.9 | 83.2 | 70.1 | extracted core | met |
+| gain_lp | dB | ≥ 66 | 79.9 | 82.9 | 79.7 | 77.4 | 69.1 | extracted core | met |
+| gmloop_pm_fast | deg | ≥ 55 | 74 | 75.5 | 74.8 | 72.5 | 72.7 | extracted core | met |
+| gmloop_pm_lp | deg | ≥ 55 | 73.7 | 75.3 | 74.4 | 72.3 | 71.9 | extracted core | met |
+| settle_fast | us | ≤ 2 | 0.704 | 1.41 | 0.849 | 0.601 | 0.605 | extracted core | met |
+| settle_lp | us | ≤ 10 | 2.29 | 3.01 | 2.97 | 1.5 | 1.49 | extracted core | met |
+| offset | mV | ≥ -20 and ≤ 20 | 17.4 | 16.9 | 16.7 | 18.5 | 18.3 | extracted core | met |
+| idd_fast | uA | ≤ 120 | 82.4 |  |  |  |  | extracted core | met |
+| idd_lp | uA | ≤ 25 | 21.2 |  |  |  |  | extracted core | met |
+| startup_gmloop | mV | ≤ 10 | 1.14 | 0.862 | 1 | 1.41 | 1.7 | extracted core | met |
+| startup_out | mV | ≤ 10 | 0.551 | 0.797 | 0.747 | 0.763 | 0.821 | extracted core | met |
+| model_gbw | % | ≤ 10 |  |  |  |  |  |  | pending |
+| thd | dB | ≤ -60 |  |  |  |  |  |  | not built |
+| noise | nV/rtHz | ≤ 150 | 186 | 171 | 213 | 180 | 222 | extracted core | missed (stretch) |
+| logic_bench |  | ≤ 0 |  |  |  |  |  |  | pending |
+| logic_reset |  | ≤ 0 |  |  |  |  |  |  | pending |
+| flow_violations |  | ≤ 0 |  |  |  |  |  |  | pending |
+| flow_setup | ns | ≥ 0 |  |  |  |  |  |  | pending |
+| flow_hold | ns | ≥ 0 |  |  |  |  |  |  | pending |
+| settle_fall_fast | us | ≤ 2 | 1.05 | 1.23 | 1.47 | 0.839 | 1.07 | extracted core | met |
+| settle_fall_lp | us | ≤ 10 | 2.79 | 3.53 | 3.56 | 2.12 | 1.93 | extracted core | met |
+| settle_mc_fast | us | ≤ 2 | 127 |  |  |  |  | extracted core | out of reach |
+| settle_mc_lp | us | ≤ 10 | 125 |  |  |  |  | extracted core | out of reach |
+| mode_to_fast | us | ≤ 2 | 0.644 | 0.642 | 0.773 | 0.579 | 0.706 | extracted core | met (stretch) |
+| mode_to_lp | us | ≤ 10 | 1.42 | 1.44 | 1.82 | 1.22 | 1.59 | extracted core | met (stretch) |
+| local_damping_fast |  | ≥ 0.4 | 0.235 | 0.22 | 0.23 | 0.25 | 0.321 | extracted core | pending |
+| local_damping_lp |  | ≥ 0.4 | 0.163 | 0.168 | 0.166 | 0.159 | 0.166 | extracted core | pending |
+| local_stable_fast |  | ≥ 0.1 | 0.235 | 0.22 | 0.23 | 0.25 | 0.321 | extracted core | met |
+| local_stable_lp |  | ≥ 0.1 | 0.163 | 0.168 | 0.166 | 0.159 | 0.166 | extracted core | met |
+
+Own row of each drawn cell, from the last `signoff run` of its own configuration on the extracted layout (corners tt, ss_cold and ff_hot of that configuration).
+
+| Cell | Row | Unit | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| bucor_fbota | ota_gain | dB | ≥ 60 | 66.6 | 68 | 64.4 | met |
+| bucor_lshift | lshift_gain |  | ≥ 0.32 and ≤ 0.34 | 0.33 | 0.33 | 0.33 | met |
+| bucor_pair | pair_track | mV | ≥ -2 and ≤ 2 | -0.81 | -0.783 | -0.907 | met |
 
 <!-- end of results -->
 
@@ -143,7 +156,7 @@ Rows marked pending are listed in signoff/pending with their reasons. The rows s
 settle_mc_lp show the divider tail under mismatch: the resistor ratios of the two dividers differ
 by about 0.17 % sigma, which leaves a few mV that decays with the 64 µs divider time constant
 after a step. Three attempts on the strips are recorded in doc/failures.rst, and the divider trim
-of later work is the fix. Until then a step under mismatch settles to 0.1 % within about MC_WORST µs,
+of later work is the fix. Until then a step under mismatch settles to 0.1 % within about 127 µs,
 although the typical part settles within 2 µs.
 
 Every operating point of every bench comes from ngspice's transient op, a 2 ms transient from
@@ -180,5 +193,6 @@ The tests and the whole sign-off, as CI runs them:
     bash .ci/run
 
 `make test` runs the measurement tests alone (`python3 -m pytest -q tests`). `make results` rewrites
-the table above from the last sign-off run. A whole CI run (`bash .ci/run` in a clean clone, 2026-12-25)
-took 143 s on 8 cores.
+the table above from the last sign-off run. A whole CI run (`bash .ci/run` in a clean clone with an empty
+HOME, commit d5c2b0f) took 4,305 s on 8 cores, most of it in the 1,500 offset operating points and the
+60 step samples on the extracted core.
