@@ -9,6 +9,11 @@ ranges also allow the crossings below, which we run once outside CI with
 - ff_hot_highrc: ff transistors, 1.98 V, 100 C, high res_xhigh_po and high MIM.
 - ff_hot_1v62: ff transistors and low passives at 100 C, at the low supply of 1.62 V.
 
+sweeps/crossings.toml now simulates bucor_lshift, bucor_pair and bucor_fbota from their
+extracted layouts and takes its operating points from the transient op, as signoff/bucor.toml
+does. ``make crossings`` has not been run on the extracted core yet, so the table below is still
+the schematic run, before Cc became 2 x 0.65 pF.
+
 The first run of the crossings found the low-power step at ss_cold_lowrc at
 20.5 us against 10 us (see Design failures, fast step at ss_cold). The
 followers were reshaped, and every figure below now meets its row. The table

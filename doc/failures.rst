@@ -265,3 +265,33 @@ copy of the schematic:
 Both rows stay in signoff/pending with their figures. The fix must raise the
 cascode source pole (cascode current, the capacitance at dp) rather than load
 pg and ng, because the main loop's phase margin has no room for the latter.
+
+GBW margin with the drawn floating gates
+----------------------------------------
+
+With bucor_lshift and bucor_fbota extracted, loop gave gbw_fast 3.09 MHz at
+ss_hot against 3 MHz (3 % of margin), because the drawn floating gates carry
+about 0.3 pF of wiring on top of the strips' own capacitance. Fix: Cc from
+2 x 0.7 pF to 2 x 0.65 pF. The scratch run gave 3.30 MHz at ss_hot and pm_fast
+62.8 degrees at ff_cold, and the whole extracted core 3.29 MHz and 62.6
+degrees.
+
+Step tail from the drawn dividers
+---------------------------------
+
+With the first drawing of bucor_lshift, step settled in 26 us to 38 us in fast
+mode and 36 us to 51 us in low-power mode at every corner, against 0.79 us on
+the schematic. The output crept by 2.1 mV with a 61 us time constant. The two
+dividers had unequal wiring capacitances around their floating gates and strip
+junctions, so their capacitive ratios differed while the resistors still set
+equal DC ratios. A simulation of the extracted cell alone, both inputs driven
+and vfb at minus half of them, gave 4.5e-4 of the input on fgp - fgn at 20 kHz
+(3e-12 on the schematic). Dropping one extracted capacitor at a time pointed at
+the floating-gate tracks, which shared the strip-junction channel unevenly,
+and at couplings between the junctions of the two dividers. Fix: the two
+floating-gate tracks run as a pair over one span between vss shields, every
+junction track lies between vss shields, and the shorter track of one junction
+is drawn out to the length of its partner. The difference fell to 4.0e-5, part
+of it by cancellation of a remaining junction-to-vss excess, and the step
+settled in 0.70 us and 2.29 us at tt, 1.41 us and 3.01 us at ss_cold.
+

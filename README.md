@@ -144,7 +144,8 @@ Own row of each drawn cell, from the last `signoff run` of its own configuration
 
 The supply current counts the 1 µA reference. The crossings of the specification's ranges that
 the corners leave out (slow and cold with low passives, fast and hot with high passives, fast and
-hot at 1.62 V) are run outside CI by `make crossings` and recorded in doc/crossings.rst.
+hot at 1.62 V) are run outside CI by `make crossings` and recorded in doc/crossings.rst. They have not been
+run on the extracted core yet (listed in signoff/pending).
 
 The main curves, drawn by `make plots` (tools/plots.py) from the same run:
 
