@@ -50,6 +50,18 @@ SOURCE_PAIRS = "sp sn sp sn b sn sp sn sp".split()
 
 # MIM ARRAY
 
+def tie_dummies(cell, row):
+    heads = row["gate"]["D"]
+    dv.tie_head(cell, heads[0], row["li"][0])
+    dv.tie_head(cell, heads[1], row["li"][-1])
+
+
+def tap_bus(cell, tap, bus, columns):
+    for x_tap in columns:
+        dv.via_stack(cell, x_tap, bus.bottom, x_tap + 0.3, bus.top, "met1", "met2")
+        dv.box(cell, "met1", x_tap, tap["metal"].bottom, x_tap + 0.3, bus.top)
+
+
 def mim_nets(unit):
     if unit == "D":
         return "vss", "vss"
@@ -212,15 +224,11 @@ def draw_follower(cell, x, y, fingers):
         dv.via_stack(cell, strap.left, bus.bottom, strap.right, bus.top, "met1", "met2")
 
     # Dummy heads tied to the outer strips
-    heads = row["gate"]["D"]
-    dv.tie_head(cell, heads[0], row["li"][0])
-    dv.tie_head(cell, heads[1], row["li"][-1])
+    tie_dummies(cell, row)
 
     # Well tap on the source
     tap = dv.tap_strip(cell, "ntap", left, y - 2.9, right, y - 2.5, metal="met1")
-    for x_tap in (left + 0.5, (left + right) / 2, right - 0.8):
-        dv.via_stack(cell, x_tap, source_bus.bottom, x_tap + 0.3, source_bus.top, "met1", "met2")
-        dv.box(cell, "met1", x_tap, tap["metal"].bottom, x_tap + 0.3, source_bus.top)
+    tap_bus(cell, tap, source_bus, (left + 0.5, (left + right) / 2, right - 0.8))
     well = row["nwell"]
     dv.box(cell, "nwell", well.left, tap["nwell"].bottom, well.right, well.top)
     return row, source_bus, drain_bus, row["gate"]["A"][0]
@@ -240,14 +248,10 @@ def draw_sources(cell, x, y):
         if index % 2 == 1 or index in (0, len(sd) - 1):
             dv.box(cell, "met1", strap.left, vdd_bus.bottom, strap.right, strap.bottom + 0.2)
             dv.via_stack(cell, strap.left, vdd_bus.bottom, strap.right, vdd_bus.top, "met1", "met2")
-    heads = row["gate"]["D"]
-    dv.tie_head(cell, heads[0], row["li"][0])
-    dv.tie_head(cell, heads[1], row["li"][-1])
+    tie_dummies(cell, row)
 
     tap = dv.tap_strip(cell, "ntap", left, y - 1.9, right, y - 1.5, metal="met1")
-    for x_tap in (left + 1.2, (left + right) / 2 + 1.2, right - 1.6):
-        dv.via_stack(cell, x_tap, vdd_bus.bottom, x_tap + 0.3, vdd_bus.top, "met1", "met2")
-        dv.box(cell, "met1", x_tap, tap["metal"].bottom, x_tap + 0.3, vdd_bus.top)
+    tap_bus(cell, tap, vdd_bus, (left + 1.2, (left + right) / 2 + 1.2, right - 1.6))
     well = row["nwell"]
     dv.box(cell, "nwell", well.left, tap["nwell"].bottom, well.right, well.top)
     drains = [sd[2 * (index + 1)] for index in range(len(SOURCE_PAIRS))]

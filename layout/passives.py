@@ -2,23 +2,7 @@ from collections import namedtuple
 
 import klayout.db as db
 
-GRID = 0.005
-
-LAYERS = {
-    "poly": (66, 20),
-    "poly_res": (66, 13),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "capm": (89, 44),
-    "urpm": (79, 20),
-    "npc": (95, 20),
-    "psdm": (94, 20),
-}
+from devices import box, layer, snap as grid
 
 # MIM RULES
 MIM_M3_ENCLOSURE = 0.14  # capm.3
@@ -43,21 +27,6 @@ MCON_PITCH = 0.36
 
 Mim = namedtuple("Mim", "cell bottom top")
 Resistor = namedtuple("Resistor", "cell ends length fingers")
-
-
-def grid(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def layer(layout, name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(cell, name, left, bottom, right, top):
-    shape = db.DBox(grid(left), grid(bottom), grid(right), grid(top))
-    cell.shapes(layer(cell.layout(), name)).insert(shape)
-    return shape
 
 
 def _cut_array(cell, name, left, bottom, right, top, size, pitch):
