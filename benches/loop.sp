@@ -1,6 +1,6 @@
 * BUCOR loop gain, Tian probe between out and inn at five output levels
 .include cells/bucor.spice
-.param fast=1 ibias=1u
+.param fast=1 ibias=1u cload=2p
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ rib0 vdd ibias0 100Meg
 vin0 insrc0 0 {0.2+0*step}
 rin0 insrc0 inp0 1k
 xdut0 inp0 x0 out0 fast ibias0 vdd vss bucor
-cl0 out0 0 2p
+cl0 out0 0 {cload}
 vt0 out0 x0 dc 0 ac 1
 it0 0 x0 dc 0 ac 0
 
@@ -24,7 +24,7 @@ rib1 vdd ibias1 100Meg
 vin1 insrc1 0 {0.2+1*step}
 rin1 insrc1 inp1 1k
 xdut1 inp1 x1 out1 fast ibias1 vdd vss bucor
-cl1 out1 0 2p
+cl1 out1 0 {cload}
 vt1 out1 x1 dc 0 ac 1
 it1 0 x1 dc 0 ac 0
 
@@ -33,7 +33,7 @@ rib2 vdd ibias2 100Meg
 vin2 insrc2 0 {0.2+2*step}
 rin2 insrc2 inp2 1k
 xdut2 inp2 x2 out2 fast ibias2 vdd vss bucor
-cl2 out2 0 2p
+cl2 out2 0 {cload}
 vt2 out2 x2 dc 0 ac 1
 it2 0 x2 dc 0 ac 0
 
@@ -42,7 +42,7 @@ rib3 vdd ibias3 100Meg
 vin3 insrc3 0 {0.2+3*step}
 rin3 insrc3 inp3 1k
 xdut3 inp3 x3 out3 fast ibias3 vdd vss bucor
-cl3 out3 0 2p
+cl3 out3 0 {cload}
 vt3 out3 x3 dc 0 ac 1
 it3 0 x3 dc 0 ac 0
 
@@ -51,7 +51,7 @@ rib4 vdd ibias4 100Meg
 vin4 insrc4 0 {0.2+4*step}
 rin4 insrc4 inp4 1k
 xdut4 inp4 x4 out4 fast ibias4 vdd vss bucor
-cl4 out4 0 2p
+cl4 out4 0 {cload}
 vt4 out4 x4 dc 0 ac 1
 it4 0 x4 dc 0 ac 0
 

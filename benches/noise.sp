@@ -34,6 +34,13 @@ rn_fbn xdut.xcore.xls.fgn xdut.vfb {2*rstrip}
 rc_fbn xdut.xcore.xls.fgn xdut.vfb {-2*rstrip} noisy=0
 
 .control
+* SPECTRUM FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+noise v(out) vin dec 10 100 10meg
+setplot noise1
+wrdata noise_spectrum.txt inoise_spectrum
+
 noise v(out) vin lin 1 100k 100k
 let en_nv = inoise_spectrum*1e9
 echo "en_nv = $&en_nv"

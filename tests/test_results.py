@@ -110,3 +110,25 @@ def test_cell_runs_add_their_own_rows(tmp_path):
     with pytest.raises(ValueError, match="no figure of row own"):
         results.table(root / "signoff" / "x.toml", root / "values.csv", root / "signoff" / "pending", "r",
                       [(cell_config, cell_values)])
+
+
+def test_characteristics_give_least_typical_and_greatest(tmp_path):
+    values = [("gain", "tt fast=1", 72.0), ("gain", "tt fast=0", 75.0), ("gain", "ff_hot fast=1", 69.0),
+              ("offset", "tt fast=1 level=0", -9.0), ("offset", "ss_cold fast=1 level=1", 14.0)]
+    root = project(tmp_path, values)
+    text = results.characteristics(root / "signoff" / "x.toml", root / "values.csv", root / "signoff" / "pending",
+                                   "r", [("PSRR at 1 kHz", "dB", {"tt": [71.0], "ff_hot": [60.0]}, "bench")])
+    lines = text.splitlines()
+    gain = lines[lines.index("   * - gain (gain)") + 1:][:7]
+    assert [cell.removeprefix("     - ") for cell in gain] == ["69", "72", "75", "≥ 66", "", "extracted core", "met"]
+    offset = lines[lines.index("   * - offset (offset)") + 1:][:3]
+    assert [cell.removeprefix("     - ") for cell in offset] == ["-9", "-9", "14"]
+    assert "   * - PSRR at 1 kHz" in lines and "   * - settle (settle)" not in lines
+
+
+def test_datasheet_figures_need_every_run(tmp_path):
+    folder = tmp_path / "spec" / "psrr" / "tt_fast_1.0"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("psrr_1k_db          =  7.1e+01\nrin_mohm = 40.1\n")
+    with pytest.raises(ValueError, match="2 of the 7"):
+        results.datasheet_figures(tmp_path)

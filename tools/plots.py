@@ -1,6 +1,8 @@
-"""Draws the datasheet curves in doc/plots from the run folders of the last sign-off run."""
+"""Draws the datasheet curves in doc/plots from the run folders of a sign-off run and of `make datasheet`."""
 import argparse
+import csv
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -71,16 +73,97 @@ def step_response(spec, out, run):
     finish(fig, [axis], "Step from 0.1 V to 1.5 V at tt, 2 pF load", run, out / "step_tt.png")
 
 
+def figures(path):
+    """The `name = number` lines of a post or run log."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def offset_histogram(spec, out, run):
+    fig, axis = figure()
+    runs = sorted((spec / "offset").glob("*_sample_*"))
+    if len(runs) < 1500:
+        raise SystemExit(f"{spec / 'offset'} holds {len(runs)} offset runs, not 1,500")
+    for corner in CORNERS:
+        values = [figures(folder / "post.log")["vos_mv"] for folder in runs if folder.name.startswith(corner + "_")]
+        axis.hist(values, bins=np.arange(-20, 20.5, 1.0), histtype="step", label=f"{corner} ({len(values)})")
+    axis.set_xlabel("out - inp (mV)")
+    axis.set_ylabel("samples")
+    finish(fig, [axis], "Offset, 30 mismatch samples at 5 levels in both modes", run, out / "offset_hist.png")
+
+
+def noise_spectrum(spec, out, run):
+    fig, axis = figure()
+    for corner in CORNERS:
+        table = read_table(spec / "noise" / f"{corner}_fast_1" / "noise_spectrum.txt", least=10)
+        axis.loglog(table.scale, 1e9 * table.real("inoise_spectrum"), label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    finish(fig, [axis], "Input-referred noise, fast mode, VDD/2", run, out / "noise.png")
+
+
+def thd_spectrum(spec, out, run):
+    path = spec / "model" / "tt" / "thd_spectrum.csv"
+    with open(path) as handle:
+        rows = [(float(entry["frequency_hz"]), float(entry["level_db"])) for entry in csv.DictReader(handle)]
+    frequency, level = np.array(rows).T
+    fig, axis = figure()
+    axis.semilogx(frequency[frequency > 0], level[frequency > 0], label="model, tt")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("level (dBc)")
+    finish(fig, [axis], "Model spectrum, 1.4 Vpp 1 kHz tone at 1.8 V", run, out / "thd_model.png")
+
+
+def load_margin(datasheet, out, run):
+    fig, axis = figure()
+    for fast, mode in MODES.items():
+        points = []
+        for folder in sorted((datasheet / "load" / "spec" / "loop").glob(f"ff_cold_fast_{fast}*cload_*")):
+            load = float(re.search(r"cload_([\d.]+)p", folder.name)[1])
+            points.append((load, figures(folder / "post.log")["pm_deg"]))
+        if len(points) != 3:
+            raise SystemExit(f"{datasheet / 'load'} holds {len(points)} load runs of the {mode} mode, not 3")
+        points.sort()
+        axis.plot(*zip(*points), marker="o", label=mode)
+    axis.set_xlabel("load capacitance (pF)")
+    axis.set_ylabel("phase margin (deg)")
+    finish(fig, [axis], "Phase margin against load at ff_cold, worst level", run, out / "pm_vs_load.png")
+
+
+def supply_rejection(datasheet, out, run):
+    fig, axis = figure()
+    for fast, mode in MODES.items():
+        folders = sorted((datasheet / "psrr" / "spec" / "psrr").glob(f"tt_fast_{fast}*"))
+        if not folders:
+            raise SystemExit(f"{datasheet / 'psrr'} has no tt run of the {mode} mode")
+        table = read_table(folders[0] / "psrr.txt", least=10)
+        axis.semilogx(table.scale, table.real("psrr"), label=mode)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR, vdd to out (dB)")
+    finish(fig, [axis], "Supply rejection at tt, input at VDD/2", run, out / "psrr.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--spec", default="build/signoff/bucor/spec", type=pathlib.Path)
+    parser.add_argument("--datasheet", default="build/datasheet", type=pathlib.Path)
     parser.add_argument("--out", default="doc/plots", type=pathlib.Path)
     parser.add_argument("--run", required=True, help="the run that made the data, printed on every plot")
+    parser.add_argument("--datasheet-run", required=True, help="the `make datasheet` run, printed on its plots")
     options = parser.parse_args()
     options.out.mkdir(parents=True, exist_ok=True)
     gm_against_common_mode(options.spec, options.out, options.run)
     loop_gain(options.spec, options.out, options.run)
     step_response(options.spec, options.out, options.run)
+    offset_histogram(options.spec, options.out, options.run)
+    noise_spectrum(options.spec, options.out, options.run)
+    thd_spectrum(options.spec, options.out, options.run)
+    load_margin(options.datasheet, options.out, options.datasheet_run)
+    supply_rejection(options.datasheet, options.out, options.datasheet_run)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Writes the results table of README.md from the values of the last sign-off run."""
+"""Writes the results table of README.md and the characteristics of doc/datasheet.rst from one sign-off run."""
 import argparse
 import csv
 import datetime
@@ -11,6 +11,9 @@ import tomllib
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 BEGIN = "<!-- results: written by tools/results.py, do not edit by hand -->"
 END = "<!-- end of results -->"
+SHEET_BEGIN = ".. characteristics: written by tools/results.py, do not edit by hand"
+SHEET_END = ".. end of characteristics"
+SOURCES = {"model": "model, from extracted blocks", "logic": "RTL in Icarus", "flow": "stock flow"}
 
 
 def rows(config):
@@ -124,6 +127,68 @@ def table(config, values_csv, pending_path, run, cell_runs=()):
     return "\n".join(lines)
 
 
+def source(row):
+    bench = row["figure"].split(".")[0]
+    return SOURCES.get(bench, "extracted core")
+
+
+def characteristics(config, values_csv, pending_path, run, extra=()):
+    """The datasheet's table: least, typical (worst at tt) and greatest figure of every measured row.
+
+    extra holds (label, unit, {corner: [values]}, source) of figures that no row judges."""
+    values = read_values(values_csv)
+    open_rows = pending(pending_path)
+    lines = [SHEET_BEGIN, "", f"Run: {run}.", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Min", "     - Typ", "     - Max", "     - Limit", "     - Unit",
+             "     - Source", "     - Status"]
+
+    def entry(cells):
+        lines.append("   * - " + cells[0])
+        lines.extend("     - " + cell for cell in cells[1:])
+
+    for row in rows(config):
+        measured = values.get(row["name"])
+        if not measured:
+            continue
+        figures = [v for per in measured.values() for v in per]
+        typical = number(worst(row, measured["tt"])) if "tt" in measured else ""
+        bad = worst(row, figures)
+        met = ("max" not in row or bad <= row["max"]) and ("min" not in row or bad >= row["min"])
+        status = "met" if met else ("pending" if f"bucor:spec:{row['name']}" in open_rows else "missed")
+        if row.get("stretch"):
+            status += " (stretch)"
+        entry([f"{row.get('about', row['name'])} ({row['name']})", number(min(figures)), typical,
+               number(max(figures)), limit(row), row.get("unit", ""), source(row), status])
+    for label, unit, measured, where in extra:
+        figures = [v for per in measured.values() for v in per]
+        typical = number(measured["tt"][0]) if "tt" in measured else ""
+        entry([label, number(min(figures)), typical, number(max(figures)), "", unit, where, "no limit"])
+    lines += ["", SHEET_END]
+    return "\n".join(lines)
+
+
+def datasheet_figures(folder):
+    """Supply rejection and input resistance from the runs of `make datasheet`."""
+    values = {}
+    for post in sorted(pathlib.Path(folder).glob("spec/psrr/*/run.log")):
+        corner = next(c for c in sorted(CORNERS, key=len, reverse=True) if post.parent.name.startswith(c + "_"))
+        mode = "fast" if "_fast_1" in post.parent.name else "low power"
+        for line in post.read_text().splitlines():
+            match = re.fullmatch(r"\s*(psrr_\w+_db|rin_mohm)\s*=\s*(\S+)\s*", line)
+            if match:
+                key = (match[1], mode if match[1] != "rin_mohm" else "")
+                values.setdefault(key, {}).setdefault(corner, []).append(float(match[2]))
+    labels = {"psrr_1k_db": "PSRR from vdd at 1 kHz", "psrr_100k_db": "PSRR from vdd at 100 kHz",
+              "psrr_1m_db": "PSRR from vdd at 1 MHz", "rin_mohm": "Input resistance, 0.1 V to VDD - 0.1 V"}
+    found = []
+    for (name, mode), measured in sorted(values.items()):
+        label = labels[name] + (f", {mode} mode" if mode else "")
+        found.append((label, "MΩ" if name == "rin_mohm" else "dB", measured, "extracted core, make datasheet"))
+    if len(found) != 7:
+        raise ValueError(f"{folder} gives {len(found)} of the 7 supply-rejection and input-resistance figures")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="signoff/bucor.toml", type=pathlib.Path)
@@ -132,6 +197,9 @@ def main():
     parser.add_argument("--readme", default="README.md", type=pathlib.Path)
     parser.add_argument("--cell", action="append", default=[], metavar="CONFIG",
                         help="a drawn cell's configuration, whose values come from build/signoff/NAME/spec")
+    parser.add_argument("--sheet", default="doc/datasheet.rst", type=pathlib.Path)
+    parser.add_argument("--datasheet-runs", default="build/datasheet/psrr", type=pathlib.Path,
+                        help="the supply-rejection runs of `make datasheet`")
     options = parser.parse_args()
     if not options.values.exists():
         sys.exit(f"{options.values} is missing: run `make signoff` first")
@@ -151,6 +219,15 @@ def main():
     new = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END),
                  lambda _: table(options.config, options.values, options.pending, run, cell_runs), text, flags=re.S)
     options.readme.write_text(new)
+
+    sheet = options.sheet.read_text()
+    if SHEET_BEGIN not in sheet or SHEET_END not in sheet:
+        sys.exit(f"{options.sheet} has no characteristics markers")
+    extra = datasheet_figures(options.datasheet_runs)
+    sheet = re.sub(re.escape(SHEET_BEGIN) + ".*?" + re.escape(SHEET_END),
+                   lambda _: characteristics(options.config, options.values, options.pending, run, extra), sheet,
+                   flags=re.S)
+    options.sheet.write_text(sheet)
 
 
 if __name__ == "__main__":
