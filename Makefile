@@ -5,7 +5,7 @@ CONFIG ?= signoff/bucor.toml
 BENCH ?= track
 CORNER ?= tt
 
-.PHONY: setup bench test layout signoff results crossings plots clean
+.PHONY: setup bench test layout signoff results crossings datasheet plots clean cosim logic-bench flow-bench
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -37,7 +37,31 @@ crossings:
 	done
 	signoff sim sweeps/crossings.toml modeswitch --out build/crossings/modeswitch
 
+datasheet:
+	signoff sim sweeps/datasheet.toml psrr --at fast=0,1 --out build/datasheet/psrr
+	signoff sim sweeps/datasheet.toml loop --corner ff_cold --at fast=0,1 --at cload=2p,5p,10p --out build/datasheet/load
+
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
-	$(PYTHON) tools/plots.py --run "signoff run of $$(date +%F) on $$(git log -1 --format=%h -- cells benches layout signoff/bucor.toml), extracted core"
+	$(PYTHON) tools/plots.py --run "signoff run of $$(date +%F) on $$(git log -1 --format=%h), extracted core" \
+	  --datasheet-run "make datasheet of $$(date +%F) on $$(git log -1 --format=%h), extracted core"
 	$(KLAYOUT_PYTHON) layout/draw_core.py $(DRAWN) --png doc/plots
+
+# The burst bench runs bucor_ctrl in ngspice through d_cosim, which loads this file.
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/bucor_ctrl.vvp logic/bucor_ctrl.sv
+
+# The bench must print its own closing line, so a run that stops early never reads as a pass.
+logic-bench:
+	@mkdir -p build/logic
+	@iverilog -g2012 -Wall -o build/logic/bucor_ctrl_tb.vvp -s bucor_ctrl_tb \
+	  logic/bucor_ctrl.sv logic/tb/bucor_settle_model.sv logic/tb/bucor_ctrl_tb.sv \
+	  > build/logic/compile.log 2>&1 || { cat build/logic/compile.log >&2; exit 1; }
+	@cd build/logic && vvp -n bucor_ctrl_tb.vvp > bench.log 2>&1 || { tail -n 20 bench.log >&2; exit 1; }
+	@grep -qx 'bench finished' build/logic/bench.log || { tail -n 20 build/logic/bench.log >&2; echo 'logic bench did not finish' >&2; exit 1; }
+	@test $$(grep -cE '^(failures|unknown_outputs) = [0-9]+$$' build/logic/bench.log) -eq 2 || { echo 'logic bench figures missing' >&2; exit 1; }
+	@grep -E '^(failures|unknown_outputs) = [0-9]+$$' build/logic/bench.log
+
+flow-bench:
+	@bash logic/flow/run_flow.sh

@@ -9,6 +9,17 @@ class MeasurementError(ValueError):
 
 # EDGES AND WINDOWS
 
+def check_figures(figures):
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} came out as {value}")
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
 def check_time(t, least=10):
     if len(t) < least:
         raise MeasurementError(f"{len(t)} samples, too few to measure (at least {least})")

@@ -184,8 +184,26 @@ def local(folder, options):
             [(f"damping_{node}", value) for node, (value, _) in worst.items()])
 
 
+def burst(folder, options):
+    table = transient(folder, "burst.txt")
+    vdd = supply(table, options.vdd)
+    ready = table.real("v(ready)") > vdd / 2
+    fast = table.real("v(fast)") > vdd / 2
+    suffixes = levels(table, ["inp", "out"])
+    if not ready.any():
+        raise MeasurementError("v(ready) never rises")
+
+    both = np.concatenate(([False], fast & ready))
+    bursts = int(np.count_nonzero(both[1:] & ~both[:-1]))
+    if bursts < 2:
+        raise MeasurementError(f"fewer than two bursts with v(fast) and v(ready) both high (found {bursts})")
+    worst = max(np.max(np.abs(table.real(f"v(out{k})") - table.real(f"v(inp{k})"))[ready]) for k in suffixes)
+    return [("err_mv", 1000 * worst)]
+
+
 BENCHES = {"track": track, "loop": loop, "gmloop": loop, "step": step, "gmsweep": gmsweep,
-           "offset": offset, "modeswitch": modeswitch, "startup": startup, "local": local}
+           "offset": offset, "modeswitch": modeswitch, "startup": startup, "local": local,
+           "burst": burst}
 
 
 # COMMAND LINE
@@ -220,9 +238,7 @@ def main(argv=None):
         if not folder.is_dir():
             raise MeasurementError(f"run folder {folder} does not exist")
         figures = BENCHES[options.bench](folder, options)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} came out as {value}")
+        measure.check_figures(figures)
     except MeasurementError as error:
         print(f"post {options.bench}: {error}", file=sys.stderr)
         return 1
@@ -230,8 +246,7 @@ def main(argv=None):
         print(f"post {options.bench}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -19,3 +19,18 @@ def step_record(tau_rise, tau_fall, count=6000, seed=1):
     after = t >= 12e-6
     vout[after] = low + (vout[rising][-1] - low) * np.exp(-(t[after] - 12e-6) / tau_fall)
     return t, vin, vout, low, high, ramp
+
+
+def write_table(path, columns):
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values.astype(float))
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + " ".join(f"{value: .12e}" for value in row) for row in np.column_stack(data)]
+    path.write_text("\n".join(lines) + "\n")

@@ -9,26 +9,11 @@ import numpy as np
 import pytest
 
 from bucor import post
-from synthetic import step_record, uneven_time
+from synthetic import step_record, uneven_time, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
-
-
-def write_table(path, columns):
-    names, data = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values.astype(float))
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in np.column_stack(data)]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def run(capsys, *argv):
@@ -499,3 +484,99 @@ def test_command_line_errors(capsys, argv):
     out, err = capsys.readouterr()
     assert exit.value.code == 2 and out == ""
     assert err.count("\n") == 1
+
+
+# BURST
+
+def logic_level(t, edges):
+    """0 V until the first edge, then toggling between 0 V and VDD at each edge, with 1 ns ramps."""
+    times, values, level = [0.0], [0.0], 0.0
+    for edge in edges:
+        times += [edge, edge + 1e-9]
+        values += [level, VDD - level]
+        level = VDD - level
+    return np.interp(t, times + [t[-1] + 1e-9], values + [level])
+
+
+def burst_files(folder, bursts=2, offsets=(0.0005, -0.0003, 0.0008), fast_error=0.0, ready=True,
+                ready_in_fast=True):
+    # Ready after reset at 3 us, then each burst as the controller runs it: fast and the
+    # fall of ready together, ready 1.2 us later, ready a cycle ahead of fast on the way
+    # back, ready again 2.75 us after fast.
+    end = 3e-6 + 7e-6 * max(bursts, 1) + 1e-6
+    fast_edges, ready_edges = [], [3e-6]
+    for i in range(bursts):
+        start = 4e-6 + 7e-6 * i
+        fast_edges += [start, start + 4e-6 + 50e-9]
+        if ready_in_fast:
+            ready_edges += [start, start + 1.2e-6, start + 4e-6, start + 4e-6 + 50e-9 + 2.75e-6]
+        else:
+            ready_edges += [start, start + 4e-6 + 50e-9 + 2.75e-6]
+    if not ready:
+        ready_edges = []
+    corners = [edge + ramp for edge in fast_edges + ready_edges for ramp in (0, 1e-9)]
+    t = uneven_time(end, 6000, corners, seed=7)
+    fast = logic_level(t, fast_edges)
+    columns = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(fast)": fast, "v(ready)": logic_level(t, ready_edges)}
+
+    # a mode-change transient that has died out before ready rises
+    kick = np.zeros_like(t)
+    for edge in fast_edges:
+        after = t > edge
+        kick[after] += 0.05 * np.exp(-(t[after] - edge) / 0.1e-6)
+    for k, (level, offset) in enumerate(zip((0.1, VDD / 2, VDD - 0.1), offsets)):
+        error = offset + kick + (fast_error * fast / VDD if k == 1 else 0)
+        columns |= {f"v(inp{k})": np.full_like(t, level), f"v(out{k})": level + error}
+    write_table(folder / "burst.txt", columns)
+
+
+def test_burst_worst_level_while_ready(capsys, tmp_path):
+    burst_files(tmp_path)
+    assert passed(capsys, "burst", "--dir", tmp_path) == {"err_mv": pytest.approx(0.8, rel=1e-3)}
+
+
+def test_burst_error_in_fast_mode(capsys, tmp_path):
+    burst_files(tmp_path, fast_error=0.0015)
+    assert passed(capsys, "burst", "--dir", tmp_path) == {"err_mv": pytest.approx(1.2, rel=1e-3)}
+
+
+def test_burst_single_sample_counts(capsys, tmp_path):
+    burst_files(tmp_path)
+    lines = (tmp_path / "burst.txt").read_text().splitlines()
+    names = lines[0].split()
+    row = next(i for i, line in enumerate(lines[1:], 1) if 5.5e-6 < float(line.split()[0]) < 6e-6)
+    words = lines[row].split()
+    words[names.index("v(out2)")] = f"{float(words[names.index('v(inp2)')]) - 0.003:.8e}"
+    lines[row] = " " + " ".join(words)
+    (tmp_path / "burst.txt").write_text("\n".join(lines) + "\n")
+    assert passed(capsys, "burst", "--dir", tmp_path)["err_mv"] == pytest.approx(3, rel=1e-6)
+
+
+def test_burst_ready_never_rises(capsys, tmp_path):
+    burst_files(tmp_path, ready=False)
+    assert "never rises" in refused(capsys, "burst", "--dir", tmp_path)
+
+
+def test_burst_needs_two_bursts(capsys, tmp_path):
+    burst_files(tmp_path, bursts=1)
+    assert "fewer than two bursts" in refused(capsys, "burst", "--dir", tmp_path)
+
+
+def test_burst_fast_without_ready(capsys, tmp_path):
+    burst_files(tmp_path, ready_in_fast=False)
+    assert "fewer than two bursts" in refused(capsys, "burst", "--dir", tmp_path)
+
+
+@pytest.mark.parametrize("column", ["v(ready)", "v(fast)", "v(inp0)", "v(out2)"])
+def test_burst_missing_column(capsys, tmp_path, column):
+    burst_files(tmp_path)
+    drop_column(tmp_path / "burst.txt", column)
+    assert column in refused(capsys, "burst", "--dir", tmp_path)
+
+
+@pytest.mark.parametrize("damage", [remove, insert_text, put_nan, cut_rows])
+def test_burst_broken_table(capsys, tmp_path, damage):
+    burst_files(tmp_path)
+    assert passed(capsys, "burst", "--dir", tmp_path)
+    damage(tmp_path / "burst.txt", "v(out1)")
+    refused(capsys, "burst", "--dir", tmp_path)

@@ -107,12 +107,13 @@ def noise_spectrum(spec, out, run):
 
 
 def thd_spectrum(spec, out, run):
-    path = spec / "model" / "tt" / "thd_spectrum.csv"
+    path = spec / "model" / "tt" / "model_thd_spectrum.csv"
     with open(path) as handle:
         rows = [(float(entry["frequency_hz"]), float(entry["level_db"])) for entry in csv.DictReader(handle)]
     frequency, level = np.array(rows).T
     fig, axis = figure()
     axis.semilogx(frequency[frequency > 0], level[frequency > 0], label="model, tt")
+    axis.set_ylim(-200, 10)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("level (dBc)")
     finish(fig, [axis], "Model spectrum, 1.4 Vpp 1 kHz tone at 1.8 V", run, out / "thd_model.png")

@@ -144,8 +144,8 @@ Own row of each drawn cell, from the last `signoff run` of its own configuration
 
 The supply current counts the 1 µA reference. The crossings of the specification's ranges that
 the corners leave out (slow and cold with low passives, fast and hot with high passives, fast and
-hot at 1.62 V) are run outside CI by `make crossings` and recorded in doc/crossings.rst. They have not been
-run on the extracted core yet (listed in signoff/pending).
+hot at 1.62 V) are run outside CI by `make crossings` on the extracted core and recorded in
+doc/crossings.rst. Every figure there meets its row.
 
 The main curves, drawn by `make plots` (tools/plots.py) from the same run:
 
@@ -174,16 +174,52 @@ near the right half-plane (rows local_stable_fast and local_stable_lp), but unde
 
 ## Mode controller
 
-The controller that drives fast from the ADC's burst requests is not built yet. Its ready output
-must mean that the buffer has settled in the mode that fast shows: it rises after the settling
-count of either mode, after reset too, and falls no later than fast changes. The ADC takes burst
-samples only with fast and ready both high.
+bucor_ctrl (logic/bucor_ctrl.sv) drives fast from the ADC's burst requests on the ADC clock
+(50 ns). It synchronises burst_req in two stages, raises fast, and raises ready FAST_CYCLES = 24
+clocks later. When the request falls it drops ready a cycle ahead of fast and raises it again
+LP_CYCLES = 55 clocks after fast has fallen, and after reset too. ready therefore means that the
+buffer has settled in the mode that fast shows, and the ADC takes burst samples only with fast and
+ready both high. Both counts are the worst figures of the modeswitch bench (0.773 µs and 1.817 µs
+at ss_hot) with 50 % margin. logic/README.md gives its ports, its testbench and its flow.
+
+| Bench | What it does |
+|---|---|
+| logic | Icarus testbench around a model of the buffer's settling, every output checked cycle by cycle against a reference model, and a reset test that counts unknown outputs |
+| flow | the stock OpenROAD flow on sky130hd (logic/flow), then OpenSTA at the slow and fast corners with a 5 % derate |
+| burst | the transistor buffer at three input levels and bucor_ctrl in one ngspice run through d_cosim, fast through a sky130_fd_sc_hd buffer |
+
+## Model
+
+bucor/model.py is the model of errors and noise: input gm against common mode, offset, finite
+gain, slewing, HD2 and HD3, and noise. The bench `model` (bucor/model_bench.py) runs its blocks at
+each corner on the same netlists as the other benches (the input stage into bucor_fc with pg and
+ng held at three common-mode levels, the second stage, the MIM capacitors of the netlist), builds
+the model from them, and compares the model's GBW with a transistor Tian run at VDD/2 in fast mode.
+Nothing is typed in or kept between runs.
+
+The one-third weighting of the dividers lowers HD2 by 9.3 dB and HD3 by 18.9 dB against the same
+pair driven directly (20·log10 3 and 40·log10 3 in the limit of small signals). The model's THD of
+a 1.4 Vpp 1 kHz tone at 1.8 V comes from the pair's curve and the second stage's gain at three
+output levels, over 64 coherent periods. It leaves out the voltage dependence of the divider
+resistors, so it is a lower bound on the distortion.
+
+The planted halved Cc moves the model with the transistors. At tt the model gives 4.45 MHz and the
+loop 4.37 MHz on the design, and 8.21 MHz and 7.65 MHz with the patch (runs of
+`signoff sim signoff/bucor.toml model --corner tt` on the design and on a patched copy).
+
+## Datasheet
+
+doc/datasheet.rst gives the pins, modes and controller timing, the electrical characteristics from
+the same run as the table above, and the main curves. `make datasheet` runs what no row judges
+(supply rejection, input resistance, phase margin against load, sweeps/datasheet.toml), and
+`make results plots` writes the tables and curves.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this machine, with ngspice and the sky130A kit
-under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on signoff/pending.
+The project needs `signoff`, the sign-off tool of this machine, with ngspice, Icarus Verilog,
+Yosys, OpenROAD with its flow scripts at $FLOW_HOME, and the sky130A kit under $PDK_ROOT. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+signoff/pending.
 
 On a fresh machine, the main bench at typical in both modes:
 
@@ -193,7 +229,14 @@ The tests and the whole sign-off, as CI runs them:
 
     bash .ci/run
 
-`make test` runs the measurement tests alone (`python3 -m pytest -q tests`). `make results` rewrites
-the table above from the last sign-off run. A whole CI run (`bash .ci/run` in a clean clone with an empty
-HOME, commit d5c2b0f) took 4,305 s on 8 cores, most of it in the 1,500 offset operating points and the
-60 step samples on the extracted core.
+`make test` runs the unit tests alone (`python3 -m pytest -q tests`). `make results` rewrites the
+table above and the datasheet's characteristics from the last sign-off run.
+
+Planted faults, each a patch that signoff applies to a copy:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| halved_cc | Cc of bucor_fc halved | pm_fast |
+| swapped_ota_inputs | inputs of bucor_fbota swapped in schematic and layout | startup_gmloop |
+| crossed_finger | one finger of the pair drawn onto the other drain | LVS of bucor_pair |
+| ready_early | ready one count early | logic_bench |
