@@ -55,8 +55,9 @@ done about it and the run that covers it. Figures in the last column of cases
        would still pass a controller bench with 50 % margin.
      - high
      - modeswitch toggles fast both ways at three input levels at every corner
-       (own stretch rows). The controller and its cycle-by-cycle bench are not
-       built yet and are listed in signoff/pending.
+       (own stretch rows). bucor_ctrl takes its counts from the worst of them
+       with 50 % margin, and the logic bench checks every output cycle by
+       cycle against a reference model, with ready_early planted.
      - modeswitch: 0.78 us to fast mode and 1.82 us to low power, worst at
        ss_hot.
    * - 6
@@ -98,9 +99,13 @@ done about it and the run that covers it. Figures in the last column of cases
      - high
      - ready means settled in the mode that fast shows. It rises after either
        count, after reset too, and falls no later than fast changes. Burst
-       samples need fast and ready both high. The controller is not built
-       yet, so the rule stands in its pending entry.
-     - signoff/pending: ctrl_ready.
+       samples need fast and ready both high. bucor_ctrl drops ready a clock
+       ahead of fast and raises it after the count of the new mode, after
+       reset too.
+     - logic: 0 failures and 0 unknown outputs, ready_early caught with 1,031
+       failures (``signoff sim signoff/bucor.toml logic`` on commit 9be60e1
+       and on a patched copy); burst: 1.02 mV worst while ready is high
+       (``signoff sim signoff/bucor.toml burst`` at each corner, ff_hot).
    * - 11
      - The offset row was measured at tt alone and at fixed common-mode
        voltages, so the ends of the range moved with the supply and four
@@ -116,7 +121,8 @@ done about it and the run that covers it. Figures in the last column of cases
        in place, and nodesets on the strip junctions do not survive extraction.
      - high
      - Every configuration takes its operating points from a transient op from
-       power-on with 2 us steps for 2 ms. No bench holds a nodeset. The offset
+       power-on with 2 us steps, for 2 ms until commit 9be60e1 and for 1 ms
+       since. No bench holds a nodeset. The offset
        post still fails any run with a node outside the rails. Nine attempts
        are recorded in the failure notes.
      - offset: none of 1,500 runs voided, and none of the 60 step samples, extracted core (CI run on commit d5c2b0f).

@@ -96,8 +96,16 @@ Fix: every simulation of the project takes its operating point from attempt 9
 (``[spice] init`` of each configuration). No nodeset is left in any bench, so
 the method is the same on the extracted cells. A transient op starts every
 source from its value at t = 0, so the step bench starts its PWL at the level
-of each reference point. An offset run takes about 3 s instead of 0.7 s. The
-offset post still fails any run with a node more than 10 mV outside the rails.
+of each reference point. The offset post still fails any run with a node more
+than 10 mV outside the rails.
+
+The 2 ms record made an offset run take 12 s of one core instead of under 3 s,
+and the whole CI run 85 minutes. The record was then cut to 1 ms, 15 divider
+time constants. On eight offset runs of the CI run of commit 9be60e1, sample 14
+of attempt 5 among them, it moved no offset by more than 10 nV. With eight runs side by side each took
+7 to 11 s, where the CI run averaged 12 s. A 0.5 ms record moved sample 14 by
+2 uV and a 0.2 ms record by 44 uV, so the transient op ends on its last time
+point with no Newton step after it.
 
 Offset sigma of 13 mV
 ---------------------
@@ -295,3 +303,21 @@ is drawn out to the length of its partner. The difference fell to 4.0e-5, part
 of it by cancellation of a remaining junction-to-vss excess, and the step
 settled in 0.70 us and 2.29 us at tt, 1.41 us and 3.01 us at ss_cold.
 
+
+Controller counts halved in the burst bench
+-------------------------------------------
+
+The first burst run raised ready after 27.5 clocks where the controller counts
+55. The adc_bridge between the analog clock and the controller had its
+thresholds at 0.3·VDD and 0.7·VDD, so every clock edge passed 0, X and 1, and
+Icarus took the X to 1 step as a second rising edge. Fix: both thresholds of
+the bridge sit at VDD/2, so an edge goes from 0 to 1 directly. The logic bench
+is unaffected, because it drives the controller with clean logic levels.
+
+Unknown outputs read as known in the reset test
+-----------------------------------------------
+
+In Icarus 13, ``$isunknown`` on a concatenation of fast and ready returned 1
+for known values, so a reset test built on it counts known outputs as unknown.
+Fix: the testbench reduces the two outputs with an XOR and compares the result
+with X.

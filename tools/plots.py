@@ -123,7 +123,7 @@ def load_margin(datasheet, out, run):
     fig, axis = figure()
     for fast, mode in MODES.items():
         points = []
-        for folder in sorted((datasheet / "load" / "spec" / "loop").glob(f"ff_cold_fast_{fast}*cload_*")):
+        for folder in sorted((datasheet / "load" / "spec" / "loop").glob(f"ff_cold_cload_*_fast_{fast}*")):
             load = float(re.search(r"cload_([\d.]+)p", folder.name)[1])
             points.append((load, figures(folder / "post.log")["pm_deg"]))
         if len(points) != 3:

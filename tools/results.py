@@ -104,7 +104,8 @@ def table(config, values_csv, pending_path, run, cell_runs=()):
             status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
         if row.get("out_of_reach") and status != "met":
             status = "out of reach"
-        used = netlist if measured else ""
+        used = ({"logic": "RTL", "flow": "routed netlist", "model": "model, extracted blocks"}.get(row["figure"].split(".")[0], netlist)
+                if measured else "")
         lines.append(f"| {name} | {row.get('unit', '')} | {limit(row)} | " + " | ".join(cells)
                      + f" | {used} | {status} |")
     if cell_runs:
@@ -138,7 +139,7 @@ def characteristics(config, values_csv, pending_path, run, extra=()):
     extra holds (label, unit, {corner: [values]}, source) of figures that no row judges."""
     values = read_values(values_csv)
     open_rows = pending(pending_path)
-    lines = [SHEET_BEGIN, "", f"Run: {run}.", "", ".. list-table::", "   :header-rows: 1", "",
+    lines = [SHEET_BEGIN, "", f"Run: {run.replace('`', '``')}.", "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Parameter", "     - Min", "     - Typ", "     - Max", "     - Limit", "     - Unit",
              "     - Source", "     - Status"]
 
@@ -157,7 +158,8 @@ def characteristics(config, values_csv, pending_path, run, extra=()):
         status = "met" if met else ("pending" if f"bucor:spec:{row['name']}" in open_rows else "missed")
         if row.get("stretch"):
             status += " (stretch)"
-        entry([f"{row.get('about', row['name'])} ({row['name']})", number(min(figures)), typical,
+        about = row.get("about", row["name"]).replace("|", "\\|")
+        entry([f"{about} ({row['name']})", number(min(figures)), typical,
                number(max(figures)), limit(row), row.get("unit", ""), source(row), status])
     for label, unit, measured, where in extra:
         figures = [v for per in measured.values() for v in per]
@@ -181,7 +183,8 @@ def datasheet_figures(folder):
     labels = {"psrr_1k_db": "PSRR from vdd at 1 kHz", "psrr_100k_db": "PSRR from vdd at 100 kHz",
               "psrr_1m_db": "PSRR from vdd at 1 MHz", "rin_mohm": "Input resistance, 0.1 V to VDD - 0.1 V"}
     found = []
-    for (name, mode), measured in sorted(values.items()):
+    order = list(labels)
+    for (name, mode), measured in sorted(values.items(), key=lambda item: (order.index(item[0][0]), item[0][1])):
         label = labels[name] + (f", {mode} mode" if mode else "")
         found.append((label, "MΩ" if name == "rin_mohm" else "dB", measured, "extracted core, make datasheet"))
     if len(found) != 7:

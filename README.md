@@ -90,13 +90,13 @@ both inputs driven and vfb at minus half of them).
 
 <!-- results: written by tools/results.py, do not edit by hand -->
 
-Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit d5c2b0f. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
+Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit 9be60e1. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | main_tt | mV | ≤ 10 | 3.44 |  |  |  |  | extracted core | met |
 | main | mV | ≤ 10 | 3.44 | 3.34 | 3.96 | 3.27 | 3.91 | extracted core | met |
-| main_burst | mV | ≤ 2 |  |  |  |  |  |  | pending |
+| main_burst | mV | ≤ 2 | 0.696 | 0.556 | 0.71 | 0.844 | 1.02 | extracted core | met |
 | gm_var_fast | % | ≤ 3 | 0.00483 | 0.00434 | 0.00794 | 0.00749 | 0.00938 | extracted core | met |
 | gbw_fast | MHz | ≥ 3 | 4.33 | 4.08 | 3.29 | 5.19 | 4.16 | extracted core | met |
 | gbw_lp | MHz | ≥ 0.6 | 0.995 | 0.908 | 0.752 | 1.2 | 0.977 | extracted core | met |
@@ -113,14 +113,14 @@ Worst figure of each row at each corner, over both modes and every level and sam
 | idd_lp | uA | ≤ 25 | 21.2 |  |  |  |  | extracted core | met |
 | startup_gmloop | mV | ≤ 10 | 1.14 | 0.862 | 1 | 1.41 | 1.7 | extracted core | met |
 | startup_out | mV | ≤ 10 | 0.551 | 0.797 | 0.747 | 0.763 | 0.821 | extracted core | met |
-| model_gbw | % | ≤ 10 |  |  |  |  |  |  | pending |
-| thd | dB | ≤ -60 |  |  |  |  |  |  | not built |
+| model_gbw | % | ≤ 10 | 1.75 | 0.645 | 0.00491 | 3.43 | 2.06 | model, extracted blocks | met |
+| thd | dB | ≤ -60 | -97.8 |  |  |  |  | model, extracted blocks | met (stretch) |
 | noise | nV/rtHz | ≤ 150 | 186 | 171 | 213 | 180 | 222 | extracted core | missed (stretch) |
-| logic_bench |  | ≤ 0 |  |  |  |  |  |  | pending |
-| logic_reset |  | ≤ 0 |  |  |  |  |  |  | pending |
-| flow_violations |  | ≤ 0 |  |  |  |  |  |  | pending |
-| flow_setup | ns | ≥ 0 |  |  |  |  |  |  | pending |
-| flow_hold | ns | ≥ 0 |  |  |  |  |  |  | pending |
+| logic_bench |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
+| logic_reset |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
+| flow_violations |  | ≤ 0 | 0 |  |  |  |  | routed netlist | met |
+| flow_setup | ns | ≥ 0 | 37.8 |  |  |  |  | routed netlist | met |
+| flow_hold | ns | ≥ 0 | 0.169 |  |  |  |  | routed netlist | met |
 | settle_fall_fast | us | ≤ 2 | 1.05 | 1.23 | 1.47 | 0.839 | 1.07 | extracted core | met |
 | settle_fall_lp | us | ≤ 10 | 2.79 | 3.53 | 3.56 | 2.12 | 1.93 | extracted core | met |
 | settle_mc_fast | us | ≤ 2 | 127 |  |  |  |  | extracted core | out of reach |
@@ -160,8 +160,9 @@ after a step. Three attempts on the strips are recorded in doc/failures.rst, and
 of later work is the fix. Until then a step under mismatch settles to 0.1 % within about 127 µs,
 although the typical part settles within 2 µs.
 
-Every operating point of every bench comes from ngspice's transient op, a 2 ms transient from
-power-on in 2 µs steps (`[spice] init` of each configuration). Newton, gmin and source stepping
+Every operating point of every bench comes from ngspice's transient op, a 1 ms transient from
+power-on in 2 µs steps (`[spice] init` of each configuration, 2 ms in the cells' own
+configurations and the sweeps). Newton, gmin and source stepping
 each left the physical branch of the kit's res_xhigh_po in a few of the 1,500 offset runs, with
 strips at 27 kV (doc/failures.rst). No bench holds a nodeset.
 
@@ -231,6 +232,15 @@ The tests and the whole sign-off, as CI runs them:
 
 `make test` runs the unit tests alone (`python3 -m pytest -q tests`). `make results` rewrites the
 table above and the datasheet's characteristics from the last sign-off run.
+
+A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit 9be60e1) took 5,083 s
+on 8 cores. The spec check of signoff/bucor.toml took 4,516 s of it and the planted faults 510 s,
+while the tests, the drawing and the three cells' own configurations took under two minutes. The
+1,500 offset runs alone spanned 2,462 s. One of them needs 2.8 s of one core on an idle machine,
+and ngspice spends 2.2 s of that loading the kit's models for the 270 device instances of the
+extracted core. Eight of them side by side take 7.6 s each on this machine, so the offset row
+cannot take less than about 24 minutes here. The 70 step runs, each a 605 µs transient of the
+extracted core, take most of the rest (86 s each on average).
 
 Planted faults, each a patch that signoff applies to a copy:
 
