@@ -95,7 +95,7 @@ blocks from schematics with estimated wire loads.
 
 .. characteristics: written by tools/results.py, do not edit by hand
 
-Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 9be60e1.
+Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +133,9 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 9be60e1.
      - extracted core
      - met
    * - Input-stage gm variation, both inputs swept together from 0 to VDD, fast mode, against mid-supply (gm_var_fast)
-     - 0.00434
+     - 0.00409
      - 0.00483
-     - 0.00938
+     - 0.01
      - ≤ 3
      - %
      - extracted core
@@ -215,7 +215,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 9be60e1.
    * - Unity-gain step from 0.1 V to 1.5 V, settling to 0.1 %, low-power mode (settle_lp)
      - 1.49
      - 2.29
-     - 3.01
+     - 3
      - ≤ 10
      - us
      - extracted core
@@ -261,17 +261,17 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 9be60e1.
      - extracted core
      - met
    * - Python model against the transistors, fast-mode GBW error (model_gbw)
-     - 0.00491
+     - 0.00456
      - 1.75
-     - 3.43
+     - 3.42
      - ≤ 10
      - %
      - model, from extracted blocks
      - met
    * - THD of a 1.4 Vpp 1 kHz tone at 1.8 V, from the model (thd)
-     - -97.8
-     - -97.8
-     - -97.8
+     - -97.9
+     - -97.9
+     - -97.9
      - ≤ -60
      - dB
      - model, from extracted blocks
@@ -325,7 +325,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 9be60e1.
      - stock flow
      - met
    * - Unity-gain step from 1.5 V back to 0.1 V, settling to 0.1 %, fast mode (settle_fall_fast)
-     - 0.839
+     - 0.837
      - 1.05
      - 1.47
      - ≤ 2
@@ -349,7 +349,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 9be60e1.
      - extracted core
      - pending
    * - Rising step under mismatch, 30 samples with 300 us records, settling to 0.1 % of the operating point, low-power mode (settle_mc_lp)
-     - 1.78
+     - 1.77
      - 125
      - 125
      - ≤ 10
@@ -478,7 +478,7 @@ Load capacitance
 The buffer is compensated for the 2 pF sampling capacitor. A larger load lowers the output pole,
 so the phase margin falls. At ff_cold, the corner with the least margin, the fast mode keeps
 62.6, 59.6 and 54.6 degrees at 2, 5 and 10 pF, and the low-power mode 66.4, 64.9 and 62.4 degrees
-(``make datasheet`` of 2026-12-25, cells of commit 9be60e1, worst of the loop bench's three
+(``make datasheet`` of 2026-12-25, cells of commit b22bfe9, worst of the loop bench's three
 levels). Loads above about 9 pF take the fast mode below 55 degrees.
 
 Supply rejection

@@ -102,10 +102,9 @@ done about it and the run that covers it. Figures in the last column of cases
        samples need fast and ready both high. bucor_ctrl drops ready a clock
        ahead of fast and raises it after the count of the new mode, after
        reset too.
-     - logic: 0 failures and 0 unknown outputs, ready_early caught with 1,031
-       failures (``signoff sim signoff/bucor.toml logic`` on commit 9be60e1
-       and on a patched copy); burst: 1.02 mV worst while ready is high
-       (``signoff sim signoff/bucor.toml burst`` at each corner, ff_hot).
+     - logic: 0 failures and 0 unknown outputs, and ready_early caught by the
+       faults check; burst: 1.02 mV worst while ready is high, at ff_hot (CI
+       run on commit b22bfe9).
    * - 11
      - The offset row was measured at tt alone and at fixed common-mode
        voltages, so the ends of the range moved with the supply and four
@@ -121,11 +120,11 @@ done about it and the run that covers it. Figures in the last column of cases
        in place, and nodesets on the strip junctions do not survive extraction.
      - high
      - Every configuration takes its operating points from a transient op from
-       power-on with 2 us steps, for 2 ms until commit 9be60e1 and for 1 ms
-       since. No bench holds a nodeset. The offset
-       post still fails any run with a node outside the rails. Nine attempts
-       are recorded in the failure notes.
-     - offset: none of 1,500 runs voided, and none of the 60 step samples, extracted core (CI run on commit d5c2b0f).
+       power-on with 2 us steps, for 2 ms (signoff/bucor.toml for 1 ms since
+       commit b22bfe9). No bench holds a nodeset. The offset post still fails
+       any run with a node outside the rails. Nine attempts are recorded in
+       the failure notes.
+     - offset: none of 1,500 runs voided, and none of the 60 step samples, extracted core (CI runs on commits d5c2b0f and b22bfe9).
    * - 13
      - The drawn floating gates add wiring capacitance to fg, which lowers the
        input attenuation and the GBW. gbw_fast at ss_hot had 6 % of margin.

@@ -105,7 +105,10 @@ time constants. On eight offset runs of the CI run of commit 9be60e1, sample 14
 of attempt 5 among them, it moved no offset by more than 10 nV. With eight runs side by side each took
 7 to 11 s, where the CI run averaged 12 s. A 0.5 ms record moved sample 14 by
 2 uV and a 0.2 ms record by 44 uV, so the transient op ends on its last time
-point with no Newton step after it.
+point with no Newton step after it. In the CI run of commit b22bfe9, with the
+1 ms record, no run was lost, no offset of the 1,500 runs moved by more than
+0.1 uV against the run of 9be60e1, and the CI run took 4,125 s instead of
+5,083 s.
 
 Offset sigma of 13 mV
 ---------------------

@@ -90,14 +90,14 @@ both inputs driven and vfb at minus half of them).
 
 <!-- results: written by tools/results.py, do not edit by hand -->
 
-Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit 9be60e1. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
+Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit b22bfe9. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | main_tt | mV | ≤ 10 | 3.44 |  |  |  |  | extracted core | met |
 | main | mV | ≤ 10 | 3.44 | 3.34 | 3.96 | 3.27 | 3.91 | extracted core | met |
 | main_burst | mV | ≤ 2 | 0.696 | 0.556 | 0.71 | 0.844 | 1.02 | extracted core | met |
-| gm_var_fast | % | ≤ 3 | 0.00483 | 0.00434 | 0.00794 | 0.00749 | 0.00938 | extracted core | met |
+| gm_var_fast | % | ≤ 3 | 0.00483 | 0.00409 | 0.00794 | 0.00749 | 0.01 | extracted core | met |
 | gbw_fast | MHz | ≥ 3 | 4.33 | 4.08 | 3.29 | 5.19 | 4.16 | extracted core | met |
 | gbw_lp | MHz | ≥ 0.6 | 0.995 | 0.908 | 0.752 | 1.2 | 0.977 | extracted core | met |
 | pm_fast | deg | ≥ 55 | 65.7 | 67.3 | 68.9 | 62.6 | 63.7 | extracted core | met |
@@ -107,22 +107,22 @@ Worst figure of each row at each corner, over both modes and every level and sam
 | gmloop_pm_fast | deg | ≥ 55 | 74 | 75.5 | 74.8 | 72.5 | 72.7 | extracted core | met |
 | gmloop_pm_lp | deg | ≥ 55 | 73.7 | 75.3 | 74.4 | 72.3 | 71.9 | extracted core | met |
 | settle_fast | us | ≤ 2 | 0.704 | 1.41 | 0.849 | 0.601 | 0.605 | extracted core | met |
-| settle_lp | us | ≤ 10 | 2.29 | 3.01 | 2.97 | 1.5 | 1.49 | extracted core | met |
+| settle_lp | us | ≤ 10 | 2.29 | 3 | 2.97 | 1.5 | 1.49 | extracted core | met |
 | offset | mV | ≥ -20 and ≤ 20 | 17.4 | 16.9 | 16.7 | 18.5 | 18.3 | extracted core | met |
 | idd_fast | uA | ≤ 120 | 82.4 |  |  |  |  | extracted core | met |
 | idd_lp | uA | ≤ 25 | 21.2 |  |  |  |  | extracted core | met |
 | startup_gmloop | mV | ≤ 10 | 1.14 | 0.862 | 1 | 1.41 | 1.7 | extracted core | met |
-| startup_out | mV | ≤ 10 | 0.551 | 0.797 | 0.747 | 0.763 | 0.821 | extracted core | met |
-| model_gbw | % | ≤ 10 | 1.75 | 0.645 | 0.00491 | 3.43 | 2.06 | model, extracted blocks | met |
-| thd | dB | ≤ -60 | -97.8 |  |  |  |  | model, extracted blocks | met (stretch) |
+| startup_out | mV | ≤ 10 | 0.551 | 0.774 | 0.732 | 0.763 | 0.821 | extracted core | met |
+| model_gbw | % | ≤ 10 | 1.75 | 0.647 | 0.00456 | 3.42 | 2.06 | model, extracted blocks | met |
+| thd | dB | ≤ -60 | -97.9 |  |  |  |  | model, extracted blocks | met (stretch) |
 | noise | nV/rtHz | ≤ 150 | 186 | 171 | 213 | 180 | 222 | extracted core | missed (stretch) |
 | logic_bench |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
 | logic_reset |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations |  | ≤ 0 | 0 |  |  |  |  | routed netlist | met |
 | flow_setup | ns | ≥ 0 | 37.8 |  |  |  |  | routed netlist | met |
 | flow_hold | ns | ≥ 0 | 0.169 |  |  |  |  | routed netlist | met |
-| settle_fall_fast | us | ≤ 2 | 1.05 | 1.23 | 1.47 | 0.839 | 1.07 | extracted core | met |
-| settle_fall_lp | us | ≤ 10 | 2.79 | 3.53 | 3.56 | 2.12 | 1.93 | extracted core | met |
+| settle_fall_fast | us | ≤ 2 | 1.05 | 1.23 | 1.47 | 0.837 | 1.07 | extracted core | met |
+| settle_fall_lp | us | ≤ 10 | 2.79 | 3.54 | 3.56 | 2.13 | 1.93 | extracted core | met |
 | settle_mc_fast | us | ≤ 2 | 127 |  |  |  |  | extracted core | out of reach |
 | settle_mc_lp | us | ≤ 10 | 125 |  |  |  |  | extracted core | out of reach |
 | mode_to_fast | us | ≤ 2 | 0.644 | 0.642 | 0.773 | 0.579 | 0.706 | extracted core | met (stretch) |
@@ -199,9 +199,9 @@ the model from them, and compares the model's GBW with a transistor Tian run at 
 Nothing is typed in or kept between runs.
 
 The one-third weighting of the dividers lowers HD2 by 9.3 dB and HD3 by 18.9 dB against the same
-pair driven directly (20·log10 3 and 40·log10 3 in the limit of small signals). The model's THD of
-a 1.4 Vpp 1 kHz tone at 1.8 V comes from the pair's curve and the second stage's gain at three
-output levels, over 64 coherent periods. It leaves out the voltage dependence of the divider
+pair driven directly, near 20·log10 3 and 40·log10 3 (model bench at tt in the CI run of commit
+b22bfe9). The model's THD of a 1.4 Vpp 1 kHz tone at 1.8 V, −97.9 dB at tt, comes from the pair's
+curve and the second stage's gain at three output levels, over 64 coherent periods. It leaves out the voltage dependence of the divider
 resistors, so it is a lower bound on the distortion.
 
 The planted halved Cc moves the model with the transistors. At tt the model gives 4.45 MHz and the
@@ -233,14 +233,14 @@ The tests and the whole sign-off, as CI runs them:
 `make test` runs the unit tests alone (`python3 -m pytest -q tests`). `make results` rewrites the
 table above and the datasheet's characteristics from the last sign-off run.
 
-A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit 9be60e1) took 5,083 s
-on 8 cores. The spec check of signoff/bucor.toml took 4,516 s of it and the planted faults 510 s,
-while the tests, the drawing and the three cells' own configurations took under two minutes. The
-1,500 offset runs alone spanned 2,462 s. One of them needs 2.8 s of one core on an idle machine,
-and ngspice spends 2.2 s of that loading the kit's models for the 270 device instances of the
-extracted core. Eight of them side by side take 7.6 s each on this machine, so the offset row
-cannot take less than about 24 minutes here. The 70 step runs, each a 605 µs transient of the
-extracted core, take most of the rest (86 s each on average).
+A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit b22bfe9) took 4,125 s
+on 8 cores. The spec check of signoff/bucor.toml took 3,668 s of it and the planted faults 408 s,
+while the tests, the drawing and the three cells' own configurations took under a minute. The
+1,500 offset runs alone spanned 1,891 s. One of them needs about 6 s of one core on an idle
+machine, of which ngspice spends 2 s loading the kit's models for the 270 device instances of the
+extracted core and the rest on the 1 ms transient op, and eight of them side by side take 7 to
+11 s each. The 70 step runs, each a 605 µs transient of the extracted core, take most of the
+rest (83 s each on average). The CI run of commit 9be60e1, with a 2 ms transient op, took 5,083 s.
 
 Planted faults, each a patch that signoff applies to a copy:
 
