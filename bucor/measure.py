@@ -1,4 +1,5 @@
 import math
+import sys
 
 import numpy as np
 
@@ -9,15 +10,25 @@ class MeasurementError(ValueError):
 
 # EDGES AND WINDOWS
 
-def check_figures(figures):
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} came out as {value}")
+def report(prefix, produce, errors=(Exception,)):
+    """Prints the figures that produce() returns as 'name = value' lines, or the reason it failed.
 
+    Returns the exit code of a bench script: 1 where a figure is missing or not finite."""
+    try:
+        figures = produce()
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} came out as {value}")
+    except MeasurementError as error:
+        print(f"{prefix}: {error}", file=sys.stderr)
+        return 1
+    except errors as error:
+        print(f"{prefix}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
 
-def print_figures(figures):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 def check_time(t, least=10):

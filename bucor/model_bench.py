@@ -116,10 +116,9 @@ def read_passives(path):
 
 # MODEL FROM THE BLOCKS
 
-def parameters(folder, vdd, temp):
+def parameters(folder, vdd, temp, point):
     passives = read_passives(folder / "model_passives.txt")
     levels, gm, sense = model.read_gm(folder / "model_gm.txt", vdd)
-    point = model.read_operating_point(folder / "model_op.txt")
     cc = passives["cc"]
 
     stage2 = [model.read_stage2(folder / f"model_stage2_{level}.txt", SERVO_SIEMENS, SERVO_HZ)
@@ -155,56 +154,49 @@ def write_spectrum(path, frequency, level):
     path.write_text("frequency_hz,level_db\n" + "\n".join(rows) + "\n")
 
 
+def figures():
+    folder, header, netlist, vdd, temp = environment()
+    write_spiceinit(folder)
+    netlist_text = netlist.read_text()
+
+    # BLOCK RUNS
+    run(folder, header, netlist, "passives", passives_deck(netlist_text))
+    run(folder, header, netlist, "gm", (DECKS / "gm.sp").read_text())
+    point = model.read_operating_point(folder / "model_op.txt")
+    (folder / "model_hold.spice").write_text(
+        f".param vfbhold={point['vfb']:.9g} vdphold={point['vdp']:.9g} vdnhold={point['vdn']:.9g}\n"
+        f".param idphold={point['idp']:.9g} idnhold={point['idn']:.9g}\n"
+        f".param gservo={SERVO_SIEMENS:g} fservo={SERVO_HZ:g}\n")
+    run(folder, header, netlist, "stage2", (DECKS / "stage2.sp").read_text())
+    run(folder, header, netlist, "loop", (DECKS / "loop.sp").read_text())
+
+    # MODEL
+    values, passives = parameters(folder, vdd, temp, point)
+    gbw_model = model.gbw(values.gm_mid, values.rt_mid, values.cc, values.f2)
+    gbw_sim = simulated_gbw(folder)
+    frequency, level = model.thd_spectrum(values)
+    write_spectrum(folder / "model_thd_spectrum.csv", frequency, level)
+    noise = model.input_noise(1e5, values, 2 * passives["rstrip"], passives["cin"])
+    drops = model.divider_weighting(values.weighting)
+
+    return [
+        ("gbw_model_mhz", gbw_model / 1e6),
+        ("gbw_sim_mhz", gbw_sim / 1e6),
+        ("gbw_err_pct", 100 * abs(gbw_model / gbw_sim - 1)),
+        ("thd_db", model.buffer_thd(values)),
+        ("gm_us", values.gm_mid * 1e6),
+        ("cc_pf", values.cc * 1e12),
+        ("dc_gain_db", 20 * math.log10(values.gm_mid * values.rt_mid)),
+        ("f2_mhz", values.f2 / 1e6),
+        ("slew_v_us", model.slew_rate(values.tail, values.cc) / 1e6),
+        ("noise_nv", float(noise) * 1e9),
+        ("hd2_drop_db", drops[0]),
+        ("hd3_drop_db", drops[1]),
+    ]
+
+
 def main():
-    try:
-        folder, header, netlist, vdd, temp = environment()
-        write_spiceinit(folder)
-        netlist_text = netlist.read_text()
-
-        # BLOCK RUNS
-        run(folder, header, netlist, "passives", passives_deck(netlist_text))
-        run(folder, header, netlist, "gm", (DECKS / "gm.sp").read_text())
-        point = model.read_operating_point(folder / "model_op.txt")
-        (folder / "model_hold.spice").write_text(
-            f".param vfbhold={point['vfb']:.9g} vdphold={point['vdp']:.9g} vdnhold={point['vdn']:.9g}\n"
-            f".param idphold={point['idp']:.9g} idnhold={point['idn']:.9g}\n"
-            f".param gservo={SERVO_SIEMENS:g} fservo={SERVO_HZ:g}\n")
-        run(folder, header, netlist, "stage2", (DECKS / "stage2.sp").read_text())
-        run(folder, header, netlist, "loop", (DECKS / "loop.sp").read_text())
-
-        # MODEL
-        values, passives = parameters(folder, vdd, temp)
-        gbw_model = model.gbw(values.gm_mid, values.rt_mid, values.cc, values.f2)
-        gbw_sim = simulated_gbw(folder)
-        frequency, level = model.thd_spectrum(values)
-        write_spectrum(folder / "model_thd_spectrum.csv", frequency, level)
-        noise = model.input_noise(1e5, values, 2 * passives["rstrip"], passives["cin"])
-        drops = model.divider_weighting(values.weighting)
-
-        figures = [
-            ("gbw_model_mhz", gbw_model / 1e6),
-            ("gbw_sim_mhz", gbw_sim / 1e6),
-            ("gbw_err_pct", 100 * abs(gbw_model / gbw_sim - 1)),
-            ("thd_db", model.buffer_thd(values)),
-            ("gm_us", values.gm_mid * 1e6),
-            ("cc_pf", values.cc * 1e12),
-            ("dc_gain_db", 20 * math.log10(values.gm_mid * values.rt_mid)),
-            ("f2_mhz", values.f2 / 1e6),
-            ("slew_v_us", model.slew_rate(values.tail, values.cc) / 1e6),
-            ("noise_nv", float(noise) * 1e9),
-            ("hd2_drop_db", drops[0]),
-            ("hd3_drop_db", drops[1]),
-        ]
-        measure.check_figures(figures)
-    except MeasurementError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    except (OSError, subprocess.SubprocessError, ValueError) as error:
-        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-
-    measure.print_figures(figures)
-    return 0
+    return measure.report("model", figures, (OSError, subprocess.SubprocessError, ValueError))
 
 
 if __name__ == "__main__":

@@ -220,6 +220,18 @@ def positive(text):
     return value
 
 
+def bench_figures(options):
+    if options.band_mv is not None and options.bench != "step":
+        raise MeasurementError("--band-mv applies to the step bench only")
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no run folder: give --dir or set SIGNOFF_DIR")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"run folder {folder} does not exist")
+    return BENCHES[options.bench](folder, options)
+
+
 def main(argv=None):
     parser = Parser(prog="python3 -m bucor.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -227,27 +239,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=positive, help="supply in V where the files have no v(vdd)")
     parser.add_argument("--band-mv", type=positive, help="settling band of step in mV (default: 0.1 %% of the step)")
     options = parser.parse_args(argv)
-
-    try:
-        if options.band_mv is not None and options.bench != "step":
-            raise MeasurementError("--band-mv applies to the step bench only")
-        folder = options.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("no run folder: give --dir or set SIGNOFF_DIR")
-        folder = Path(folder)
-        if not folder.is_dir():
-            raise MeasurementError(f"run folder {folder} does not exist")
-        figures = BENCHES[options.bench](folder, options)
-        measure.check_figures(figures)
-    except MeasurementError as error:
-        print(f"post {options.bench}: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"post {options.bench}: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-
-    measure.print_figures(figures)
-    return 0
+    return measure.report(f"post {options.bench}", lambda: bench_figures(options))
 
 
 if __name__ == "__main__":
