@@ -266,7 +266,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - 3.42
      - ≤ 10
      - %
-     - model, from extracted blocks
+     - model, extracted blocks
      - met
    * - THD of a 1.4 Vpp 1 kHz tone at 1.8 V, from the model (thd)
      - -97.9
@@ -274,7 +274,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - -97.9
      - ≤ -60
      - dB
-     - model, from extracted blocks
+     - model, extracted blocks
      - met (stretch)
    * - Input-referred noise at 100 kHz, fast mode, from .noise (noise)
      - 171
@@ -290,7 +290,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - 0
      - ≤ 0
      - 
-     - RTL in Icarus
+     - RTL
      - met
    * - Mode controller, outputs unknown after reset (logic_reset)
      - 0
@@ -298,7 +298,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - 0
      - ≤ 0
      - 
-     - RTL in Icarus
+     - RTL
      - met
    * - Mode controller through the stock OpenROAD flow, routing and DRC violations (flow_violations)
      - 0
@@ -306,7 +306,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - 0
      - ≤ 0
      - 
-     - stock flow
+     - routed netlist
      - met
    * - Mode controller, worst setup slack at slow and fast corners with 5 % derate (flow_setup)
      - 37.8
@@ -314,7 +314,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - 37.8
      - ≥ 0
      - ns
-     - stock flow
+     - routed netlist
      - met
    * - Mode controller, worst hold slack at slow and fast corners with 5 % derate (flow_hold)
      - 0.169
@@ -322,7 +322,7 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - 0.169
      - ≥ 0
      - ns
-     - stock flow
+     - routed netlist
      - met
    * - Unity-gain step from 1.5 V back to 0.1 V, settling to 0.1 %, fast mode (settle_fall_fast)
      - 0.837

@@ -13,7 +13,7 @@ BEGIN = "<!-- results: written by tools/results.py, do not edit by hand -->"
 END = "<!-- end of results -->"
 SHEET_BEGIN = ".. characteristics: written by tools/results.py, do not edit by hand"
 SHEET_END = ".. end of characteristics"
-SOURCES = {"model": "model, from extracted blocks", "logic": "RTL in Icarus", "flow": "stock flow"}
+SOURCES = {"model": "model, extracted blocks", "logic": "RTL", "flow": "routed netlist"}
 
 
 def rows(config):
@@ -39,6 +39,15 @@ def pending(path):
             key, _, reason = line.partition(" ")
             keys[key] = reason.strip()
     return keys
+
+
+def meets(row, value):
+    return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+
+
+def source(row, netlist):
+    """What a row's figure comes from: the bench's own kind, or the netlist of the transistor benches."""
+    return SOURCES.get(row["figure"].split(".")[0], netlist)
 
 
 def worst(row, values):
@@ -79,14 +88,14 @@ def table(config, values_csv, pending_path, run, cell_runs=()):
     open_rows = pending(pending_path)
     extracted = drawn(config)
     if extracted:
-        source = (f"{', '.join(extracted)} from their extracted layouts, the other blocks from schematics "
+        netlists = (f"{', '.join(extracted)} from their extracted layouts, the other blocks from schematics "
                   "with estimated wire loads")
     else:
-        source = "Schematic netlists with estimated wire loads; no block is extracted yet"
+        netlists = "Schematic netlists with estimated wire loads; no block is extracted yet"
     netlist = "extracted core" if extracted else "schematic"
     lines = [BEGIN, "",
              f"Worst figure of each row at each corner, over both modes and every level and sample that the row "
-             f"sets. Run: {run}. Netlists: {source}.", "",
+             f"sets. Run: {run}. Netlists: {netlists}.", "",
              "| Row | Unit | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows(config):
@@ -100,12 +109,11 @@ def table(config, values_csv, pending_path, run, cell_runs=()):
         else:
             figures = [v for per in measured.values() for v in per]
             bad = worst(row, figures)
-            met = ("max" not in row or bad <= row["max"]) and ("min" not in row or bad >= row["min"])
+            met = meets(row, bad)
             status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
         if row.get("out_of_reach") and status != "met":
             status = "out of reach"
-        used = ({"logic": "RTL", "flow": "routed netlist", "model": "model, extracted blocks"}.get(row["figure"].split(".")[0], netlist)
-                if measured else "")
+        used = source(row, netlist) if measured else ""
         lines.append(f"| {name} | {row.get('unit', '')} | {limit(row)} | " + " | ".join(cells)
                      + f" | {used} | {status} |")
     if cell_runs:
@@ -120,17 +128,12 @@ def table(config, values_csv, pending_path, run, cell_runs=()):
                     raise ValueError(f"{cell_values} has no figure of row {row['name']}")
                 figures = [v for per in measured.values() for v in per]
                 bad = worst(row, figures)
-                met = ("max" not in row or bad <= row["max"]) and ("min" not in row or bad >= row["min"])
+                met = meets(row, bad)
                 cells = [number(worst(row, measured[c])) if c in measured else "" for c in ("tt", "ss_cold", "ff_hot")]
                 lines.append(f"| {cell_config.stem} | {row['name']} | {row.get('unit', '')} | {limit(row)} | "
                              + " | ".join(cells) + f" | {'met' if met else 'missed'} |")
     lines += ["", END]
     return "\n".join(lines)
-
-
-def source(row):
-    bench = row["figure"].split(".")[0]
-    return SOURCES.get(bench, "extracted core")
 
 
 def characteristics(config, values_csv, pending_path, run, extra=()):
@@ -154,13 +157,13 @@ def characteristics(config, values_csv, pending_path, run, extra=()):
         figures = [v for per in measured.values() for v in per]
         typical = number(worst(row, measured["tt"])) if "tt" in measured else ""
         bad = worst(row, figures)
-        met = ("max" not in row or bad <= row["max"]) and ("min" not in row or bad >= row["min"])
+        met = meets(row, bad)
         status = "met" if met else ("pending" if f"bucor:spec:{row['name']}" in open_rows else "missed")
         if row.get("stretch"):
             status += " (stretch)"
         about = row.get("about", row["name"]).replace("|", "\\|")
         entry([f"{about} ({row['name']})", number(min(figures)), typical,
-               number(max(figures)), limit(row), row.get("unit", ""), source(row), status])
+               number(max(figures)), limit(row), row.get("unit", ""), source(row, "extracted core"), status])
     for label, unit, measured, where in extra:
         figures = [v for per in measured.values() for v in per]
         typical = number(measured["tt"][0]) if "tt" in measured else ""
