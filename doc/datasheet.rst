@@ -5,10 +5,12 @@ BUCOR is a rail-to-rail unity-gain buffer for SKY130 (sky130A) that drives the 2
 capacitor of an on-die telemetry ADC. It reads supply droop and thermal diodes anywhere from 0 V
 to VDD, draws about 21 µA in its always-on low-power mode and about 82 µA in its fast mode, and
 comes with a small mode controller in RTL that switches it to the fast mode for burst sampling.
+Figures without a run of their own come from the CI run of commit b22bfe9 on the extracted core,
+as in the characteristics table.
 
 The input pair sees both inputs through PMOS source followers whose floating gates sit on
 compensated capacitive dividers, fg = vin/3 + 2·vfb/3. A feedback OTA holds the pair's common
-source at that of a replica, so the input-stage gm changes by less than 0.01 % from 0 V to VDD.
+source at that of a replica, so the input-stage gm changes by about 0.01 % from 0 V to VDD.
 A folded cascode and a class-AB output stage follow, with Cc returned into the cascode sources.
 
 Pins
@@ -55,7 +57,7 @@ Modes and the controller
 ------------------------
 
 The low-power mode is the normal state. It meets every row of the specification with a quarter
-of the fast mode's current, at a GBW near 1 MHz. The fast mode raises every bias current by
+of the fast mode's current, at a GBW between 0.75 MHz and 1.2 MHz. The fast mode raises every bias current by
 switching mirror fingers at their gates, so no switch sits in the signal path, and the GBW rises
 to between 3.3 MHz and 5.2 MHz. Cc is the same in both modes.
 
@@ -470,7 +472,7 @@ The dividers tie inp to vfb through their resistor chains, so the input is resis
 input resistance in the table is the slope of the input current between 0.1 V and VDD − 0.1 V.
 The input current is zero where vin equals the level of vfb that the loop sets, near 0.42·VDD,
 so a source resistance Rs adds an error of Rs·(vin − 0.42·VDD)/Rin. With Rin = 40 MΩ and
-Rs = 10 kΩ this is 0.26 mV at either rail at 1.8 V.
+Rs = 10 kΩ (tt, ``make datasheet``) this is 0.26 mV at either rail at 1.8 V.
 
 Load capacitance
 ----------------
@@ -495,7 +497,8 @@ Step under mismatch
 The two dividers settle with one time constant of about 64 µs. At DC the resistors set their
 ratios and at high frequency the capacitors do, so any difference between the resistor ratios of
 the two dividers leaves a small error that decays with that time constant after a step. Under
-mismatch the resistor ratios differ by about 0.17 % sigma, and a step settles to 0.1 % within the
+mismatch the resistor ratios differ by about 0.17 % sigma (the kit's res_xhigh_po mismatch
+coefficient for these strips), and a step settles to 0.1 % within the
 figure of rows settle_mc_fast and settle_mc_lp in the table above, while the nominal part settles
 within 2 µs in fast mode. A trim of the divider ratio is the planned fix.
 

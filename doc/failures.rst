@@ -310,8 +310,8 @@ settled in 0.70 us and 2.29 us at tt, 1.41 us and 3.01 us at ss_cold.
 Controller counts halved in the burst bench
 -------------------------------------------
 
-The first burst run raised ready after 27.5 clocks where the controller counts
-55. The adc_bridge between the analog clock and the controller had its
+The first run of ``signoff sim signoff/bucor.toml burst --corner tt`` raised
+ready after 27.5 clocks where the controller counts 55. The adc_bridge between the analog clock and the controller had its
 thresholds at 0.3·VDD and 0.7·VDD, so every clock edge passed 0, X and 1, and
 Icarus took the X to 1 step as a second rising edge. Fix: both thresholds of
 the bridge sit at VDD/2, so an edge goes from 0 to 1 directly. The logic bench

@@ -1,4 +1,3 @@
-"""Draws the datasheet curves in doc/plots from the run folders of a sign-off run and of `make datasheet`."""
 import argparse
 import csv
 import pathlib

@@ -1,4 +1,3 @@
-"""Writes the results table of README.md and the characteristics of doc/datasheet.rst from one sign-off run."""
 import argparse
 import csv
 import datetime

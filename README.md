@@ -36,7 +36,8 @@ Sections III and IV.
 
 The input is resistive at DC: 60 MΩ to vfb, which is the same as 40 MΩ to 0.42·VDD, so the input
 current is at most 26 nA at 1.8 V. A source resistance Rs adds an error of Rs·(vin − 0.42·VDD)/40 MΩ,
-0.26 mV at either rail for 10 kΩ.
+0.26 mV at either rail for 10 kΩ. The slope of the input current between 0.1 V and VDD − 0.1 V gives
+40.1 MΩ at tt and 34 MΩ to 46 MΩ over the corners (`make datasheet` of 2026-12-25, extracted core).
 
 The rows are judged at 1 µA of ibias. Every locked row of the loop, gmloop, step and track benches
 also holds at 0.95 µA and at 1.2 µA at all five corners (schematic netlists, runs of
@@ -181,7 +182,7 @@ clocks later. When the request falls it drops ready a cycle ahead of fast and ra
 LP_CYCLES = 55 clocks after fast has fallen, and after reset too. ready therefore means that the
 buffer has settled in the mode that fast shows, and the ADC takes burst samples only with fast and
 ready both high. Both counts are the worst figures of the modeswitch bench (0.773 µs and 1.817 µs
-at ss_hot) with 50 % margin. logic/README.md gives its ports, its testbench and its flow.
+at ss_hot, CI run of commit b22bfe9, extracted core) with 50 % margin. logic/README.md gives its ports, its testbench and its flow.
 
 | Bench | What it does |
 |---|---|
