@@ -1,5 +1,6 @@
 * BUCOR input-stage gm against common mode, pg and ng held
 .include cells/bucor.spice
+.include benches/trim_pins.inc
 .param fast=1 level=0 ibias=1u
 
 * SUPPLIES AND BIAS
@@ -18,9 +19,12 @@ rinp insrc inp 1k
 rinn insrcn inn 1k
 
 * INPUT STAGE INTO THE FOLDED CASCODE
-xbias ibias fast ib_ls ib_pair ib_ota ib_fc ib_out vdd vss bucor_bias
-xls inp inn vfb vref gp gn gr ib_ls vdd vss bucor_lshift
-xpair gp gn dp dn vcs vcs_ref vref gr ib_pair vdd vss bucor_pair
+xbias ibias fast ib_ls ib_pair ib_ota ib_fc ib_out ib_trim vdd vss bucor_bias
+xls inp inn vfb vref gp gn gr ib_ls
++ ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 vdd vss bucor_lshift
+xpair gp gn dp dn vcs vcs_ref vref gr ib_pair ib_trim fast
++ offset_fast0 offset_fast1 offset_fast2 offset_fast3 offset_fast4 offset_fast5 offset_fast6
++ offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4 offset_lp5 offset_lp6 vdd vss bucor_pair
 xota vcs_ref vcs vfb ib_ota vdd vss bucor_fbota
 xfc dp dn pg ng out ib_fc vdd vss bucor_fc
 vibout ib_out vdd dc 0

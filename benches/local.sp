@@ -1,5 +1,6 @@
 * BUCOR local loops, driving-point impedance of the compensation and class-AB nodes
 .include cells/bucor.spice
+.include benches/trim_pins.inc
 .param fast=1 ibias=1u
 
 * SUPPLIES
@@ -16,7 +17,10 @@ iib0 vdd ibias0 {ibias}
 rib0 vdd ibias0 100Meg
 vin0 insrc0 0 0.2
 rin0 insrc0 inp0 1k
-xdut0 inp0 out0 out0 fast ibias0 vdd vss bucor
+xdut0 inp0 out0 out0 fast ibias0
++ ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 offset_fast0 offset_fast1 offset_fast2
++ offset_fast3 offset_fast4 offset_fast5 offset_fast6 offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4
++ offset_lp5 offset_lp6 vdd vss bucor
 cl0 out0 0 2p
 iout0 0 out0 dc 0 ac 0
 idp0 0 xdut0.xcore.dp dc 0 ac 0
@@ -28,7 +32,10 @@ iib1 vdd ibias1 {ibias}
 rib1 vdd ibias1 100Meg
 vin1 insrc1 0 {vdd/2}
 rin1 insrc1 inp1 1k
-xdut1 inp1 out1 out1 fast ibias1 vdd vss bucor
+xdut1 inp1 out1 out1 fast ibias1
++ ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 offset_fast0 offset_fast1 offset_fast2
++ offset_fast3 offset_fast4 offset_fast5 offset_fast6 offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4
++ offset_lp5 offset_lp6 vdd vss bucor
 cl1 out1 0 2p
 iout1 0 out1 dc 0 ac 0
 idp1 0 xdut1.xcore.dp dc 0 ac 0
@@ -40,7 +47,10 @@ iib2 vdd ibias2 {ibias}
 rib2 vdd ibias2 100Meg
 vin2 insrc2 0 {vdd-0.2}
 rin2 insrc2 inp2 1k
-xdut2 inp2 out2 out2 fast ibias2 vdd vss bucor
+xdut2 inp2 out2 out2 fast ibias2
++ ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 offset_fast0 offset_fast1 offset_fast2
++ offset_fast3 offset_fast4 offset_fast5 offset_fast6 offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4
++ offset_lp5 offset_lp6 vdd vss bucor
 cl2 out2 0 2p
 iout2 0 out2 dc 0 ac 0
 idp2 0 xdut2.xcore.dp dc 0 ac 0

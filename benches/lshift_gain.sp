@@ -1,4 +1,5 @@
 * BUCOR level shifter DC gain from inp to gp, vfb held
+.include benches/trim_pins.inc
 .param level={vdd/2} vref={0.42*vdd} vfb={1.5*vref-level/2} delta=0
 
 * SUPPLIES AND BIAS
@@ -19,7 +20,8 @@ vvref vrefsrc 0 {vref}
 rvref vrefsrc vref 1k
 
 * SHIFTER AND ITS LOADS
-xdut inp inn vfb vref gp gn gr ib vdd vss bucor_lshift
+xdut inp inn vfb vref gp gn gr ib
++ ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 vdd vss bucor_lshift
 xlp vss gp vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xln vss gn vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 

@@ -1,5 +1,6 @@
 * BUCOR input pair and replica, common-source tracking with all gates on the replica follower
 .include cells/bucor_fc.spice
+.include benches/trim_pins.inc
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -8,11 +9,16 @@ iib vdd ib 1u
 rib vdd ib 100Meg
 ifc ibfc 0 1u
 rfc ibfc 0 100Meg
+iibt ibt 0 0.5u
+ribt ibt 0 100Meg
+vfast fast 0 {vdd}
 
 * PAIR AND REPLICA
 * gp, gn and gr are one net, held by the replica follower at vref + Vsg as in the
 * level shifter, so vcs and vcs_ref differ only by what the pair and replica do.
-xdut gr gr dp dn vcs vcs_ref vref gr ib vdd vss bucor_pair
+xdut gr gr dp dn vcs vcs_ref vref gr ib ibt fast
++ offset_fast0 offset_fast1 offset_fast2 offset_fast3 offset_fast4 offset_fast5 offset_fast6
++ offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4 offset_lp5 offset_lp6 vdd vss bucor_pair
 xmrf vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 cvcs vcs 0 0.2p
 cvcsref vcs_ref 0 0.2p

@@ -1,5 +1,6 @@
 * BUCOR unity-gain tracking, 0 to VDD triangle plus 20 mVpp at 20 kHz
 .include cells/bucor.spice
+.include benches/trim_pins.inc
 .param fast=1 ibias=1u
 
 * SUPPLIES AND BIAS
@@ -17,7 +18,10 @@ vsin insrc tri sin(0 10m 20k 10u)
 rin insrc inp 1k
 
 * BUFFER
-xdut inp out out fast ibias vdd vss bucor
+xdut inp out out fast ibias
++ ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 offset_fast0 offset_fast1 offset_fast2
++ offset_fast3 offset_fast4 offset_fast5 offset_fast6 offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4
++ offset_lp5 offset_lp6 vdd vss bucor
 cl out 0 2p
 
 .control

@@ -1,4 +1,4 @@
-.subckt bucor_bias ibias fast ib_ls ib_pair ib_ota ib_fc ib_out vdd vss
+.subckt bucor_bias ibias fast ib_ls ib_pair ib_ota ib_fc ib_out ib_trim vdd vss
 
 * REFERENCE
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  ; two units of 0.5 uA, long for matching
@@ -25,6 +25,7 @@ xmnout ib_out nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * The gm-loop OTA keeps most of its current in low-power mode, so vfb slews quickly after a step.
 xmnota ib_ota ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.5 uA in both modes
 xmnotaf ib_ota nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3  ; 1.5 uA more in fast mode, 0.3 uA in low power
+xmntrim ib_trim ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.5 uA in both modes for the offset trim
 
 * WIRING
 cw_ibias ibias vss 10f

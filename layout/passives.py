@@ -180,3 +180,44 @@ def xpoly_outline(length, fingers):
     margin_x, margin_y = XPOLY_URPM_MARGIN
     return db.DBox(grid(-half - margin_x), grid(bottom - margin_y),
                    grid(right + margin_x), grid(top + margin_y))
+
+
+def xpoly_bar(layout, width, length):
+    """Straight res_xhigh_po of the given width, heads at both ends.
+
+    The body runs from y = 0 to length, centred on x = 0. Each head holds as many
+    slot contacts as fit across the width. Returns the cell and the met1 pads of the
+    lower and upper heads.
+    """
+    width, length = grid(width), grid(length)
+    name = "xpoly_bar_%s_%s" % tuple(("%g" % value).replace(".", "p") for value in (width, length))
+    half = width / 2
+    ends = (db.DBox(-half, -XPOLY_SLOT[1], half, 0),
+            db.DBox(-half, length, half, grid(length + XPOLY_SLOT[1])))
+    existing = layout.cell(name)
+    if existing is not None:
+        return Resistor(existing, ends, length, 1)
+
+    cell = layout.create_cell(name)
+    for layer_name in ("poly", "poly_res"):
+        box(cell, layer_name, -half, 0, half, length)
+    slot_pitch = XPOLY_SLOT[0] + 0.17
+    slots = int((width - 2 * XPOLY_SLOT_END - XPOLY_SLOT[0]) / slot_pitch + 1e-6) + 1
+    first = grid(-(slots - 1) * slot_pitch / 2 - XPOLY_SLOT[0] / 2)
+    for y0, y1, slot0, slot1 in ((-XPOLY_HEAD, 0, -XPOLY_SLOT[1], 0),
+                                 (length, length + XPOLY_HEAD, length, length + XPOLY_SLOT[1])):
+        box(cell, "poly", -half, y0, half, y1)
+        for index in range(slots):
+            x = first + index * slot_pitch
+            box(cell, "licon", x, slot0, x + XPOLY_SLOT[0], slot1)
+        box(cell, "li1", -half, slot0 - XPOLY_SLOT_END, half, slot1 + XPOLY_SLOT_END)
+        _cut_array(cell, "mcon", -half, slot0 + 0.06, half, slot1 - 0.06, MCON_SIZE, MCON_PITCH)
+        box(cell, "met1", -half, slot0, half, slot1)
+    poly_box = cell.dbbox_per_layer(layer(layout, "poly"))
+    for layer_name, margin_x, margin_y in (
+            ("npc", XPOLY_NPC_MARGIN, XPOLY_NPC_MARGIN),
+            ("psdm",) + XPOLY_PSDM_MARGIN,
+            ("urpm",) + XPOLY_URPM_MARGIN):
+        box(cell, layer_name, poly_box.left - margin_x, poly_box.bottom - margin_y,
+            poly_box.right + margin_x, poly_box.top + margin_y)
+    return Resistor(cell, ends, length, 1)

@@ -1,5 +1,6 @@
 * BUCOR model reference, loop gain by a Tian probe between out and inn at mid-supply
 .include cells/bucor.spice
+.include benches/trim_pins.inc
 .param fast=1 ibias=1u
 
 * SUPPLIES
@@ -13,7 +14,10 @@ rib vdd ibias 100Meg
 * BUFFER
 vin insrc 0 {vdd/2}
 rin insrc inp 1k
-xdut inp x out fast ibias vdd vss bucor
+xdut inp x out fast ibias
++ ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 offset_fast0 offset_fast1 offset_fast2
++ offset_fast3 offset_fast4 offset_fast5 offset_fast6 offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4
++ offset_lp5 offset_lp6 vdd vss bucor
 cl out 0 2p
 vt out x dc 0 ac 1
 it 0 x dc 0 ac 0

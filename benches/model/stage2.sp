@@ -1,5 +1,6 @@
 * BUCOR model block, bucor_fc and bucor_out driven by the pair's drain currents at three output levels
 .include cells/bucor.spice
+.include benches/trim_pins.inc
 .include model_hold.spice
 .param fast=1 ibias=1u level=0.5
 
@@ -10,7 +11,7 @@ iib vdd ibias {ibias}
 rib vdd ibias 100Meg
 vfast fastsrc 0 {fast*vdd}
 rfast fastsrc fast 1k
-xbias ibias fast ib_ls ib_pair ib_ota ib_fc ib_out vdd vss bucor_bias
+xbias ibias fast ib_ls ib_pair ib_ota ib_fc ib_out ib_trim vdd vss bucor_bias
 vibota ib_ota vdd dc 0
 
 * INPUT STAGE AS THE LOAD ON OUT
@@ -19,8 +20,11 @@ vibota ib_ota vdd dc 0
 * the input by half of it, as the dividers need to keep the floating gates in place.
 vin insrc 0 {level*vdd}
 rin insrc inp 1k
-xls inp out vfb vref gp gn gr ib_ls vdd vss bucor_lshift
-xpair gp gn pdp pdn vcs vcs_ref vref gr ib_pair vdd vss bucor_pair
+xls inp out vfb vref gp gn gr ib_ls
++ ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 vdd vss bucor_lshift
+xpair gp gn pdp pdn vcs vcs_ref vref gr ib_pair ib_trim fast
++ offset_fast0 offset_fast1 offset_fast2 offset_fast3 offset_fast4 offset_fast5 offset_fast6
++ offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4 offset_lp5 offset_lp6 vdd vss bucor_pair
 vpdp pdp 0 dc {vdphold}
 vpdn pdn 0 dc {vdnhold}
 vvfb vfb 0 dc {vfbhold-(level-0.5)*vdd/2}
