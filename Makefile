@@ -5,12 +5,12 @@ CONFIG ?= signoff/bucor.toml
 BENCH ?= track
 CORNER ?= tt
 
-.PHONY: setup bench test layout signoff results crossings datasheet plots clean cosim logic-bench flow-bench
+.PHONY: setup bench test layout signoff results crossings datasheet thd plots clean cosim logic-bench flow-bench
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-bench:
+bench: layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -40,6 +40,9 @@ crossings:
 datasheet:
 	signoff sim sweeps/datasheet.toml psrr --at fast=0,1 --out build/datasheet/psrr
 	signoff sim sweeps/datasheet.toml loop --corner ff_cold --at fast=0,1 --at cload=2p,5p,10p --out build/datasheet/load
+
+thd:
+	signoff sim sweeps/thd.toml thd --at fast=0,1 --out build/thd
 
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt

@@ -281,3 +281,74 @@ def pole_damping(frequency, impedance, max_step=0.05):
         return 1.0, float(frequency[int(np.argmax(slope))])
     k = min(poles, key=lambda k: 1 / slope[k])
     return float(min(1.0, 1 / slope[k])), float(frequency[k])
+
+
+# TRIM
+
+TRIM_RANGES = {"ratio_code": 63, "cap_code": 31, "offset_code": 127}
+UNTRIMMED_LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
+TRIMMED_LEVELS = (0.5, 0.75, 1.0, 0.25, 0.0)
+
+
+def level_volts(level, vdd):
+    return 0.1 + level * (vdd - 0.2)
+
+
+def dwell_offsets(dwells, vdd, tolerance=2e-3):
+    """Untrimmed and trimmed out - inp by level, from the ten (level volts, error) dwells in run order."""
+    expected = UNTRIMMED_LEVELS + TRIMMED_LEVELS
+    if len(dwells) != len(expected):
+        raise MeasurementError(f"{len(dwells)} dwells, {len(expected)} were expected")
+    for k, ((volts, _), level) in enumerate(zip(dwells, expected)):
+        if abs(volts - level_volts(level, vdd)) > tolerance:
+            raise MeasurementError(f"dwell {k + 1} is at {volts:.4g} V, level {level:g} is "
+                                   f"{level_volts(level, vdd):.4g} V")
+    untrimmed = {level: error for level, (_, error) in zip(UNTRIMMED_LEVELS, dwells[:5])}
+    trimmed = {level: error for level, (_, error) in zip(TRIMMED_LEVELS, dwells[5:])}
+    return untrimmed, trimmed
+
+
+def code_margin(codes):
+    """Least distance of any code from either end of its range, in steps."""
+    margins = []
+    for name, code in codes.items():
+        top = TRIM_RANGES[name]
+        if code != round(code) or not 0 <= code <= top:
+            raise MeasurementError(f"{name} = {code:g} is not a code from 0 to {top}")
+        margins.append(min(code, top - code))
+    return min(margins)
+
+
+def final_step_settling(t, vin, vout, hold=10e-6, share=0.01):
+    """(settling time, settled) of the last rising input step, to 0.1 % of the output step, against
+    the mean output over the last hold seconds, which stands for the operating point at the final input."""
+    check_time(t)
+    low, high = float(vin.min()), float(vin[-1])
+    size = high - low
+    if size <= 0.1:
+        raise MeasurementError(f"v(inp) ends at {high:g} V, with no rising step above its lowest {low:g} V")
+    rises = [at for at, up in crossings(t, vin, low + share * size) if up]
+    if not rises:
+        raise MeasurementError("v(inp) has no rising edge")
+    start = rises[-1]
+    if t[-1] - start < 20 * hold:
+        raise MeasurementError(f"the record ends {1e6 * (t[-1] - start):.3g} us after the step, under {20 * hold * 1e6:.3g} us")
+    final = time_mean(t, vout, float(t[-1]) - hold, float(t[-1]))
+    before = float(np.interp(start, t, vout))
+    if not final - before >= 0.5 * size:
+        raise MeasurementError(f"the output moved {final - before:g} V for an input step of {size:g} V")
+    return settling(t, vout, final, 0.001 * (final - before), start, float(t[-1]))
+
+
+def code_steps(codes, values):
+    """(endpoint step, worst |step / endpoint step - 1|) of a word swept through every code in order."""
+    codes, values = np.asarray(codes, dtype=float), np.asarray(values, dtype=float)
+    if len(codes) < 3:
+        raise MeasurementError(f"{len(codes)} codes, at least 3 were expected")
+    if not np.array_equal(codes, np.arange(len(codes))):
+        raise MeasurementError("the codes are not 0, 1, 2 ... in order")
+    lsb = (values[-1] - values[0]) / (len(values) - 1)
+    if lsb == 0:
+        raise MeasurementError("the word moves nothing from its first code to its last")
+    steps = np.diff(values) / lsb
+    return float(lsb), float(np.max(np.abs(steps - 1)))

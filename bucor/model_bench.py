@@ -53,7 +53,7 @@ def write_spiceinit(folder):
 def run(folder, header, netlist, name, text):
     """Runs one deck in the run folder with the corner's header and netlist in front of its body."""
     title, _, body = text.partition("\n")
-    body = body.replace(".include cells/bucor.spice", f".include {ROOT / 'cells' / 'bucor.spice'}")
+    body = re.sub(r"^\.include ((?:cells|benches)/\S+)", lambda match: f".include {ROOT / match[1]}", body, flags=re.M)
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     log = folder / f"{name}.log"

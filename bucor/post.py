@@ -7,13 +7,17 @@ from pathlib import Path
 
 import numpy as np
 
-from bucor import measure
+from bucor import measure, model
 from bucor.measure import MeasurementError
-from bucor.waveforms import read_number, read_raw, read_table
+from bucor.waveforms import read_number, read_raw, read_record, read_table, record_rows, record_value
 
 LEAST_SAMPLES = 10
 LEAST_FREQUENCIES = 5
 LOCAL_NODES = ("out", "dp", "ns1", "pg", "ng")
+SEARCH_VDD = 1.8
+OFFSET_KEYS = ("vdd", "dwell", "search_high", "search_low", "dwell_high", "dwell_low", "search_retries",
+               "dwell_retries")
+THD_HARMONICS = 10
 
 
 # HELPERS
@@ -111,26 +115,70 @@ def gmsweep(folder, options):
 
 
 def offset(folder, options):
-    raw = read_raw(folder / "offset.raw")
-    if raw.values.shape[0] != 1:
-        raise MeasurementError(f"offset.raw holds {raw.values.shape[0]} points, one operating point was expected")
-    if raw.has("v(vdd)"):
-        vdd = raw.value("v(vdd)")
-        if options.vdd is not None and abs(options.vdd - vdd) > 1e-3:
-            raise MeasurementError(f"--vdd {options.vdd:g} disagrees with v(vdd) = {vdd:g} V in offset.raw")
-    elif options.vdd is not None:
-        vdd = options.vdd
-    else:
-        raise MeasurementError("offset.raw has no v(vdd), so --vdd is needed")
-    vss = raw.value("v(vss)") if raw.has("v(vss)") else 0.0
+    path = folder / "offset.txt"
+    entries = read_record(path)
+    vdd = record_value(entries, "vdd", path)
+    if options.vdd is not None and abs(options.vdd - vdd) > 1e-3:
+        raise MeasurementError(f"--vdd {options.vdd:g} disagrees with vdd = {vdd:g} V in offset.txt")
+    for phase, supply_volts in (("search", SEARCH_VDD), ("dwell", vdd)):
+        high, low = record_value(entries, f"{phase}_high", path), record_value(entries, f"{phase}_low", path)
+        beyond = measure.outside_rails([("highest node", high), ("lowest node", low)], supply_volts)
+        if beyond:
+            raise MeasurementError(f"false operating point in the {phase}: the {beyond[0][0]} is at "
+                                   f"{beyond[0][1]:.4g} V, beyond the rails 0 V and {supply_volts:g} V")
 
-    beyond = measure.outside_rails(raw.node_voltages(), vdd, vss)
-    if beyond:
-        shown = ", ".join(f"{name} = {volts:.4g} V" for name, volts in beyond[:3])
-        more = f" and {len(beyond) - 3} more" if len(beyond) > 3 else ""
-        raise MeasurementError(f"false operating point, nodes beyond the rails {vss:g} V and {vdd:g} V by over "
-                               f"10 mV: {shown}{more}")
-    return [("vos_mv", 1000 * (raw.value("v(out)") - raw.value("v(inp)")))]
+    rows = record_rows(entries, "dwell", path, skip=1)
+    if any(len(row) != 2 for row in rows):
+        raise MeasurementError("a dwell line of offset.txt does not read 'dwell TIME LEVEL ERROR'")
+    dwells = [tuple(row) for row in rows]
+    untrimmed, trimmed = measure.dwell_offsets(dwells, vdd)
+    codes = {name: record_value(entries, name, path) for name in measure.TRIM_RANGES}
+    margin = measure.code_margin(codes)
+    search = {name: record_value(entries, name, path) for name in ("slope", "tail", "check")}
+    retries = sum(record_value(entries, name, path) for name in ("search_retries", "dwell_retries"))
+    unknown = sorted({key for key, _ in entries} - set(OFFSET_KEYS) - set(codes) - set(search))
+    if unknown:
+        raise MeasurementError(f"offset.txt has a line '{unknown[0]}' that no figure reads")
+
+    figures = [(f"vos_l{round(100 * level)}_mv", 1000 * error) for level, error in untrimmed.items()]
+    figures += [(f"trim_l{round(100 * level)}_mv", 1000 * trimmed[level]) for level in measure.UNTRIMMED_LEVELS]
+    figures += [("trim_worst_mv", 1000 * max(abs(error) for error in trimmed.values())),
+                ("code_margin", int(margin))]
+    figures += [(name, int(code)) for name, code in codes.items()]
+    figures += [("search_slope_mv_per_v", 1000 * search["slope"]), ("search_tail_mv", 1000 * search["tail"]),
+                ("search_check_mv", 1000 * search["check"]), ("retries", int(retries))]
+
+    table = transient(folder, "offset_step.txt")
+    settle, settled = measure.final_step_settling(table.real("time"), table.real("v(inp)"), table.real("v(out)"))
+    figures += [("settle_trim_us", settle * 1e6), ("settled_trim", int(settled))]
+    return figures
+
+
+def code_table(folder, name, column):
+    table = read_table(folder / f"{name}.txt", 3)
+    return table.real("code"), table.real(column), table
+
+
+def trim_ratio(folder, options):
+    codes, difference, table = code_table(folder, "trim_ratio", "difference")
+    across = table.real("input") - table.real("vfb")
+    # Output slope of the buffer per code: 1.5 times the relative ratio difference, whose
+    # weighting is a third.
+    slope = 1.5 * difference / (across / 3)
+    lsb, worst = measure.code_steps(codes, slope)
+    return [("lsb_mv_per_v", 1000 * lsb), ("step_error", worst)]
+
+
+def trim_cap(folder, options):
+    codes, difference, _ = code_table(folder, "trim_cap", "difference")
+    lsb, worst = measure.code_steps(codes, difference)
+    return [("lsb_pct", 100 * lsb), ("step_error", worst)]
+
+
+def trim_offset(folder, options):
+    codes, error, _ = code_table(folder, "trim_offset", "error")
+    lsb, worst = measure.code_steps(codes, error)
+    return [("lsb_mv", 1000 * lsb), ("step_error", worst)]
 
 
 def modeswitch(folder, options):
@@ -201,9 +249,44 @@ def burst(folder, options):
     return [("err_mv", 1000 * worst)]
 
 
+def thd(folder, options):
+    table = transient(folder, "thd.txt")
+    path = folder / "thd_tone.txt"
+    entries = read_record(path)
+    tone, periods = record_value(entries, "tone", path), record_value(entries, "periods", path)
+    if not tone > 0 or periods < 1 or periods != round(periods):
+        raise MeasurementError(f"thd_tone.txt gives {periods:g} periods of {tone:g} Hz, a whole number of "
+                               "periods of a positive tone was expected")
+    periods = int(periods)
+
+    # coherent record
+    t = table.real("time")
+    step = np.diff(t)
+    if np.ptp(step) > 1e-4 * step.mean():
+        raise MeasurementError("thd.txt is not on a fixed time step (linearize the record)")
+    exact = periods / (tone * step.mean())
+    count = round(exact)
+    if abs(exact - count) > 1e-3 or len(t) not in (count, count + 1):
+        raise MeasurementError(f"thd.txt holds {len(t)} samples {step.mean():.6g} s apart, which is not "
+                               f"{periods} whole periods of {tone:g} Hz")
+    if count <= 2 * THD_HARMONICS * periods:
+        raise MeasurementError(f"{count / periods:.3g} samples a period are too few for harmonic {THD_HARMONICS}")
+
+    # linearize closes the record on the first sample of the next period, which is left out.
+    vout, vin = table.real("v(out)")[:count], table.real("v(inp)")[:count]
+    for column, values in (("v(out)", vout), ("v(inp)", vin)):
+        strongest = int(np.argmax(model.spectrum(values)))
+        if strongest != periods:
+            raise MeasurementError(f"the strongest line of {column} is in bin {strongest}, not in bin {periods} "
+                                   "of the fundamental")
+    return [("thd_db", model.thd_db(vout, periods, THD_HARMONICS)), ("hd2_db", model.hd_db(vout, periods, 2)),
+            ("hd3_db", model.hd_db(vout, periods, 3)), ("source_thd_db", model.thd_db(vin, periods, THD_HARMONICS))]
+
+
 BENCHES = {"track": track, "loop": loop, "gmloop": loop, "step": step, "gmsweep": gmsweep,
            "offset": offset, "modeswitch": modeswitch, "startup": startup, "local": local,
-           "burst": burst}
+           "burst": burst, "trim_ratio": trim_ratio, "trim_cap": trim_cap, "trim_offset": trim_offset,
+           "thd": thd}
 
 
 # COMMAND LINE

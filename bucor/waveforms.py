@@ -194,3 +194,36 @@ def read_raw(path):
         for index, word in enumerate(row[1:]):
             values[point, index] = _number(word, f"{path.name} point {point}, {names[index]}")
     return Raw(path, names, kinds, values)
+
+
+# TRIM RECORDS
+
+def read_record(path):
+    """Lines of 'key value ...' as a list of (key, [words]), in file order."""
+    path = Path(path)
+    entries = []
+    for number, line in enumerate(_text(path).splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 2:
+            raise MeasurementError(f"{path.name} line {number}: '{line.strip()}' has no value")
+        entries.append((words[0], words[1:]))
+    if not entries:
+        raise MeasurementError(f"{path.name} is empty")
+    return entries
+
+
+def record_value(entries, key, path, column=0):
+    found = [words for name, words in entries if name == key]
+    if len(found) != 1:
+        raise MeasurementError(f"{Path(path).name} has {len(found)} lines '{key}', one was expected")
+    if column >= len(found[0]):
+        raise MeasurementError(f"{Path(path).name} line '{key}' has no column {column + 1}")
+    return _number(found[0][column], f"{key} in {Path(path).name}")
+
+
+def record_rows(entries, key, path, skip=0):
+    """The numeric words of every line under key, in order, after the first skip words."""
+    return [[_number(word, f"{key} in {Path(path).name}") for word in words[skip:]]
+            for name, words in entries if name == key]

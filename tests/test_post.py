@@ -87,8 +87,35 @@ def gmsweep_files(folder, supply=False):
     write_table(folder / "gmsweep.txt", columns)
 
 
-def offset_files(folder, name="offset.ascii"):
-    shutil.copy(CASES / "offset" / name, folder / "offset.raw")
+UNTRIMMED = (4.1e-3, 3.6e-3, 3.0e-3, 2.2e-3, 1.5e-3)
+TRIMMED = (0.3e-3, -0.2e-3, 0.1e-3, -0.4e-3, 0.25e-3)
+
+
+def offset_files(folder, untrimmed=UNTRIMMED, trimmed=TRIMMED, codes=(40, 12, 70), high=1.76, tau=0.4e-6,
+                 step=True, lines=None):
+    """offset.txt with five untrimmed and five trimmed dwells (trimmed given for levels 0 to 1), and a
+    first-order step from 0.1 V to 1.5 V with time constant tau in offset_step.txt."""
+    levels = [0.1 + level * (VDD - 0.2) for level in (0, 0.25, 0.5, 0.75, 1)]
+    order = (2, 3, 4, 1, 0)
+    text = [f"vdd {VDD}", "search_retries 0", "dwell_retries 1", "slope 0.0012", "tail 0.0004", "check 0.0001",
+            f"ratio_code {codes[0]}", f"cap_code {codes[1]}", f"offset_code {codes[2]}",
+            f"search_high {high}", "search_low 0.0997"]
+    text += [f"dwell {100 * k}u {levels[k]:.6f} {untrimmed[k]:.6e}" for k in range(5)]
+    text += [f"dwell {600 + 100 * k}u {levels[j]:.6f} {trimmed[j]:.6e}" for k, j in enumerate(order)]
+    text += [f"dwell_high {VDD - 0.1 + 1e-3}", "dwell_low 0.0999"]
+    if lines is not None:
+        text = lines(text)
+    (folder / "offset.txt").write_text("\n".join(text) + "\n")
+    if step:
+        start = 20e-6
+        t = uneven_time(600e-6, 6000, [start, start + 10e-9], seed=3)
+        vin = np.interp(t, [0, start, start + 10e-9, 600e-6], [0.1, 0.1, 1.5, 1.5])
+        vout = np.where(t < start, 0.1002, 1.5002 - 1.4 * np.exp(-(t - start) / tau))
+        write_table(folder / "offset_step.txt", {"time": t, "v(inp)": vin, "v(out)": vout})
+
+
+def code_files(folder, name, column, values):
+    write_table(folder / f"{name}.txt", {"code": np.arange(len(values)), column: values})
 
 
 def mode_files(folder, taus, lp_floors=None):
@@ -262,24 +289,95 @@ def test_gmsweep_supply_column(capsys, tmp_path):
     assert "disagrees" in refused(capsys, "gmsweep", "--dir", tmp_path, "--vdd", 1.62)
 
 
-# OFFSET
+# OFFSET AND TRIM
 
 def test_offset(capsys, tmp_path):
     offset_files(tmp_path)
-    assert passed(capsys, "offset", "--dir", tmp_path) == {"vos_mv": pytest.approx(3.5, rel=1e-9)}
+    found = passed(capsys, "offset", "--dir", tmp_path)
+    for level, untrimmed, trimmed in zip((0, 25, 50, 75, 100), UNTRIMMED, TRIMMED):
+        assert found[f"vos_l{level}_mv"] == pytest.approx(1000 * untrimmed)
+        assert found[f"trim_l{level}_mv"] == pytest.approx(1000 * trimmed)
+    assert found["trim_worst_mv"] == pytest.approx(0.4)
+    assert (found["ratio_code"], found["cap_code"], found["offset_code"], found["code_margin"]) == (40, 12, 70, 12)
+    assert found["settle_trim_us"] == pytest.approx(0.4 * math.log(1000), rel=2e-3)
+    assert found["settled_trim"] == 1
+    assert (found["search_slope_mv_per_v"], found["search_tail_mv"], found["search_check_mv"]) == pytest.approx((1.2, 0.4, 0.1))
+    assert found["retries"] == 1
+
+
+@pytest.mark.parametrize("trimmed", [(1.7e-3, 0, 0, -0.2e-3, 0), (0, 0.2e-3, 0, 0, -1.7e-3)])
+def test_offset_trimmed_worst_either_end(capsys, tmp_path, trimmed):
+    offset_files(tmp_path, trimmed=trimmed)
+    assert passed(capsys, "offset", "--dir", tmp_path)["trim_worst_mv"] == pytest.approx(1.7)
+
+
+@pytest.mark.parametrize("codes, margin", [((0, 16, 64), 0), ((32, 31, 64), 0), ((32, 16, 126), 1)])
+def test_offset_code_margin(capsys, tmp_path, codes, margin):
+    offset_files(tmp_path, codes=codes)
+    assert passed(capsys, "offset", "--dir", tmp_path)["code_margin"] == margin
+
+
+def test_offset_slow_step(capsys, tmp_path):
+    offset_files(tmp_path, tau=4e-6)
+    found = passed(capsys, "offset", "--dir", tmp_path)
+    assert found["settle_trim_us"] == pytest.approx(4 * math.log(1000), rel=2e-3)
 
 
 def test_offset_false_operating_point(capsys, tmp_path):
-    offset_files(tmp_path, "runaway.ascii")
-    assert "v(xdut.nbias) = 360 V" in refused(capsys, "offset", "--dir", tmp_path)
+    offset_files(tmp_path, high=360)
+    assert "360 V" in refused(capsys, "offset", "--dir", tmp_path)
+
+
+@pytest.mark.parametrize("lines, words", [
+    (lambda text: [line for line in text if not line.startswith("cap_code")], "cap_code"),
+    (lambda text: text + ["cap_code 3"], "cap_code"),
+    (lambda text: [line.replace("offset_code 70", "offset_code -2064") for line in text], "offset_code"),
+    (lambda text: [line.replace("ratio_code 40", "ratio_code 40.5") for line in text], "ratio_code"),
+    (lambda text: [line.replace(" 0.500000 ", " 0.700000 ") for line in text], "dwell 2"),
+    (lambda text: [line for line in text if not line.startswith("dwell 900u")], "dwells"),
+    (lambda text: [line.replace("slope 0.0012", "slope nan") for line in text], None),
+    (lambda text: [line.replace("vdd 1.8", "vdd") for line in text], "no value"),
+    (lambda text: text + ["gain 3"], "gain"),
+])
+def test_offset_broken_record(capsys, tmp_path, lines, words):
+    offset_files(tmp_path, lines=lines)
+    message = refused(capsys, "offset", "--dir", tmp_path)
+    assert words is None or words in message
+
+
+def test_offset_missing_step(capsys, tmp_path):
+    offset_files(tmp_path, step=False)
+    assert "offset_step.txt is missing" in refused(capsys, "offset", "--dir", tmp_path)
 
 
 def test_offset_supply(capsys, tmp_path):
-    text = (CASES / "offset" / "offset.ascii").read_text().replace("v(vdd)", "v(vsupply)")
-    (tmp_path / "offset.raw").write_text(text)
-    assert "--vdd is needed" in refused(capsys, "offset", "--dir", tmp_path)
-    assert passed(capsys, "offset", "--dir", tmp_path, "--vdd", VDD)["vos_mv"] == pytest.approx(3.5)
-    assert "v(vsupply)" in refused(capsys, "offset", "--dir", tmp_path, "--vdd", 1.2)
+    offset_files(tmp_path)
+    assert "disagrees" in refused(capsys, "offset", "--dir", tmp_path, "--vdd", 1.2)
+
+
+def test_trim_offset_steps(capsys, tmp_path):
+    code_files(tmp_path, "trim_offset", "error", 0.42e-3 * (np.arange(128) - 64))
+    assert passed(capsys, "trim_offset", "--dir", tmp_path) == {"lsb_mv": pytest.approx(0.42), "step_error": pytest.approx(0, abs=1e-9)}
+
+
+def test_trim_offset_swapped_bits(capsys, tmp_path):
+    codes = np.arange(128)
+    swapped = codes ^ (((codes >> 4) ^ (codes >> 5)) & 1) * 0b110000
+    code_files(tmp_path, "trim_offset", "error", 0.42e-3 * (swapped - 64))
+    assert passed(capsys, "trim_offset", "--dir", tmp_path)["step_error"] > 1
+
+
+def test_trim_ratio_slope(capsys, tmp_path):
+    codes = np.arange(64)
+    write_table(tmp_path / "trim_ratio.txt", {"code": codes, "difference": 1e-4 * (codes - 32),
+                                              "input": np.full(64, 1.7), "vfb": np.full(64, 0.2)})
+    found = passed(capsys, "trim_ratio", "--dir", tmp_path)
+    assert found == {"lsb_mv_per_v": pytest.approx(0.3), "step_error": pytest.approx(0, abs=1e-9)}
+
+
+def test_trim_cap_out_of_order(capsys, tmp_path):
+    write_table(tmp_path / "trim_cap.txt", {"code": [0, 2, 1, 3], "difference": [0, 1, 2, 3]})
+    assert "in order" in refused(capsys, "trim_cap", "--dir", tmp_path)
 
 
 # MODE SWITCH
@@ -415,19 +513,8 @@ def test_missing_side_files(capsys, tmp_path, name):
     assert name in refused(capsys, bench, "--dir", tmp_path)
 
 
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace("v(out)", "v(output)"),
-    lambda text: text.replace("9.035000000000000e-01", "nan", 1),
-    lambda text: text.replace("9.035000000000000e-01", "Error", 1),
-    lambda text: text.rsplit("\n", 4)[0],
-])
-def test_broken_raw_gives_no_figure(capsys, tmp_path, change):
-    (tmp_path / "offset.raw").write_text(change((CASES / "offset" / "offset.ascii").read_text()))
-    refused(capsys, "offset", "--dir", tmp_path)
-
-
-def test_missing_raw(capsys, tmp_path):
-    assert "offset.raw is missing" in refused(capsys, "offset", "--dir", tmp_path)
+def test_missing_record(capsys, tmp_path):
+    assert "offset.txt is missing" in refused(capsys, "offset", "--dir", tmp_path)
 
 
 # COMMAND LINE
@@ -450,13 +537,13 @@ def test_command_reads_signoff_dir(tmp_path):
 
 def test_command_dir_overrides_signoff_dir(tmp_path):
     (tmp_path / "run").mkdir()
-    offset_files(tmp_path / "run")
-    done = command("offset", "--dir", tmp_path / "run", folder=tmp_path)
-    assert (done.returncode, done.stdout) == (0, "vos_mv = 3.5\n")
+    gmsweep_files(tmp_path / "run")
+    done = command("gmsweep", "--dir", tmp_path / "run", folder=tmp_path)
+    assert (done.returncode, done.stdout) == (0, "gm_var_pct = 2.25\ngm_mid_us = 40\n")
 
 
 def test_command_fails_on_a_broken_run(tmp_path):
-    offset_files(tmp_path, "runaway.ascii")
+    offset_files(tmp_path, high=360)
     done = command("offset", folder=tmp_path)
     assert done.returncode == 1
     assert done.stdout == ""
@@ -580,3 +667,91 @@ def test_burst_broken_table(capsys, tmp_path, damage):
     assert passed(capsys, "burst", "--dir", tmp_path)
     damage(tmp_path / "burst.txt", "v(out1)")
     refused(capsys, "burst", "--dir", tmp_path)
+
+
+# THD
+
+def tone_files(folder, hd2_db=-90.0, hd3_db=-100.0, source_hd3_db=-120.0, periods=16, per_period=256,
+               closed=True, tone=1e3, step_error=0.0, lines=None):
+    """thd.txt of a 1.4 Vpp tone around VDD/2 as linearize leaves it, and thd_tone.txt."""
+    count = periods * per_period + (1 if closed else 0)
+    t = 2e-3 + np.arange(count) * (1 + step_error) / (tone * per_period)
+    phase = 2 * np.pi * tone * (t - 2e-3)
+    vin = VDD / 2 + 0.7 * np.sin(phase) + 0.7 * 10 ** (source_hd3_db / 20) * np.sin(3 * phase + 0.4)
+    vout = (VDD / 2 + 0.003 + 0.7 * np.sin(phase - 0.01) + 0.7 * 10 ** (hd2_db / 20) * np.cos(2 * phase + 0.3)
+            + 0.7 * 10 ** (hd3_db / 20) * np.sin(3 * phase + 1.1))
+    write_table(folder / "thd.txt", {"time": t, "v(inp)": vin, "v(out)": vout})
+    text = [f"tone {tone:g}", f"periods {periods}"]
+    if lines is not None:
+        text = lines(text)
+    (folder / "thd_tone.txt").write_text("\n".join(text) + "\n")
+
+
+@pytest.mark.parametrize("closed", [True, False])
+@pytest.mark.parametrize("periods, per_period", [(16, 256), (5, 100)])
+def test_thd_of_a_known_tone(capsys, tmp_path, closed, periods, per_period):
+    tone_files(tmp_path, periods=periods, per_period=per_period, closed=closed)
+    found = passed(capsys, "thd", "--dir", tmp_path)
+    assert found == {"thd_db": pytest.approx(10 * math.log10(1e-9 + 1e-10), abs=0.1),
+                     "hd2_db": pytest.approx(-90, abs=0.1), "hd3_db": pytest.approx(-100, abs=0.1),
+                     "source_thd_db": pytest.approx(-120, abs=0.1)}
+
+
+def test_thd_harmonics_are_not_swapped(capsys, tmp_path):
+    tone_files(tmp_path, hd2_db=-110, hd3_db=-85)
+    found = passed(capsys, "thd", "--dir", tmp_path)
+    assert (found["hd2_db"], found["hd3_db"]) == (pytest.approx(-110, abs=0.1), pytest.approx(-85, abs=0.1))
+
+
+def test_thd_record_must_be_coherent(capsys, tmp_path):
+    tone_files(tmp_path, step_error=2e-3)
+    assert "16 whole periods" in refused(capsys, "thd", "--dir", tmp_path)
+
+
+def test_thd_needs_a_fixed_step(capsys, tmp_path):
+    tone_files(tmp_path)
+    table = (tmp_path / "thd.txt").read_text().splitlines()
+    words = table[100].split()
+    words[0] = f"{float(words[0]) + 1e-7:.12e}"
+    table[100] = " " + " ".join(words)
+    (tmp_path / "thd.txt").write_text("\n".join(table) + "\n")
+    assert "fixed time step" in refused(capsys, "thd", "--dir", tmp_path)
+
+
+def test_thd_needs_samples_for_ten_harmonics(capsys, tmp_path):
+    tone_files(tmp_path, per_period=16)
+    assert "too few for harmonic 10" in refused(capsys, "thd", "--dir", tmp_path)
+
+
+@pytest.mark.parametrize("lines, words", [
+    (lambda text: ["tone 2000", "periods 32"], "bin 16"),
+    (lambda text: ["tone 1000", "periods 15"], "15 whole periods"),
+    (lambda text: ["tone 1000", "periods 16.5"], "whole number"),
+    (lambda text: ["tone -1000", "periods 16"], "positive tone"),
+    (lambda text: ["tone 1000"], "periods"),
+    (lambda text: ["tone 1000", "periods x"], "periods"),
+    (lambda text: [], "empty"),
+])
+def test_thd_broken_tone_file(capsys, tmp_path, lines, words):
+    tone_files(tmp_path, lines=lines)
+    assert words in refused(capsys, "thd", "--dir", tmp_path)
+
+
+@pytest.mark.parametrize("damage", [remove, drop_column, insert_text, put_nan, cut_rows])
+def test_thd_broken_record(capsys, tmp_path, damage):
+    tone_files(tmp_path)
+    assert passed(capsys, "thd", "--dir", tmp_path)
+    damage(tmp_path / "thd.txt", "v(out)")
+    refused(capsys, "thd", "--dir", tmp_path)
+
+
+def test_thd_missing_tone_file(capsys, tmp_path):
+    tone_files(tmp_path)
+    (tmp_path / "thd_tone.txt").unlink()
+    assert "thd_tone.txt is missing" in refused(capsys, "thd", "--dir", tmp_path)
+
+
+def test_thd_command_fails_on_a_missing_record(tmp_path):
+    done = command("thd", folder=tmp_path)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr.startswith("post thd: thd.txt is missing") and done.stderr.count("\n") == 1

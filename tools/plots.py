@@ -85,14 +85,46 @@ def figures(path):
 def offset_histogram(spec, out, run):
     fig, axis = figure()
     runs = sorted((spec / "offset").glob("*_sample_*"))
-    if len(runs) < 1500:
-        raise SystemExit(f"{spec / 'offset'} holds {len(runs)} offset runs, not 1,500")
-    for corner in CORNERS:
-        values = [figures(folder / "post.log")["vos_mv"] for folder in runs if folder.name.startswith(corner + "_")]
-        axis.hist(values, bins=np.arange(-20, 20.5, 1.0), histtype="step", label=f"{corner} ({len(values)})")
+    if len(runs) < 300:
+        raise SystemExit(f"{spec / 'offset'} holds {len(runs)} offset runs, not 300")
+    found = [figures(folder / "post.log") for folder in runs]
+    levels = (0, 25, 50, 75, 100)
+    for prefix, label in (("vos", "before trim"), ("trim", "codes held")):
+        values = [entry[f"{prefix}_l{level}_mv"] for entry in found for level in levels]
+        axis.hist(values, bins=np.arange(-20, 20.25, 0.5), histtype="step", label=f"{label} ({len(values)})")
     axis.set_xlabel("out - inp (mV)")
-    axis.set_ylabel("samples")
-    finish(fig, [axis], "Offset, 30 mismatch samples at 5 levels in both modes", run, out / "offset_hist.png")
+    axis.set_ylabel("readings")
+    finish(fig, [axis], "Offset, 30 samples at 5 levels, 5 corners, both modes", run, out / "offset_hist.png")
+
+
+def offset_against_code(spec, out, run):
+    fig, axis = figure()
+    for fast, mode in MODES.items():
+        table = read_table(spec / "trim_offset" / f"tt_fast_{fast}" / "trim_offset.txt", least=3)
+        axis.plot(table.real("code"), 1000 * table.real("error"), label=mode)
+    axis.set_xlabel("offset code")
+    axis.set_ylabel("out - inp (mV)")
+    finish(fig, [axis], "Offset against its word at tt, input at VDD/2", run, out / "offset_code.png")
+
+
+def trimmed_step(spec, out, run):
+    fig, axis = figure()
+    for fast, mode in MODES.items():
+        runs = sorted((spec / "offset").glob(f"tt_fast_{fast}_sample_*"))
+        for k, folder in enumerate(runs):
+            table = read_table(folder / "offset_step.txt", least=10)
+            t, vin, vout = table.real("time"), table.real("v(inp)"), table.real("v(out)")
+            start = t[np.flatnonzero(vin > 0.2)[0]]
+            shown = (t >= start) & (t < start + 20e-6)
+            final = vout[t > t[-1] - 10e-6].mean()
+            axis.plot(1e6 * (t[shown] - start), 1000 * (vout[shown] - final), color=f"C{int(fast)}", lw=0.6,
+                      label=f"{mode} ({len(runs)} samples)" if k == 0 else None)
+    axis.axhline(1.4, color="k", lw=0.6, ls="--")
+    axis.axhline(-1.4, color="k", lw=0.6, ls="--")
+    axis.set_ylim(-6, 6)
+    axis.set_xlabel("time from the input edge (us)")
+    axis.set_ylabel("out - final (mV)")
+    finish(fig, [axis], "Step 0.1 V to 1.5 V under mismatch, codes held, tt", run, out / "step_trimmed.png")
 
 
 def noise_spectrum(spec, out, run):
@@ -160,6 +192,8 @@ def main():
     loop_gain(options.spec, options.out, options.run)
     step_response(options.spec, options.out, options.run)
     offset_histogram(options.spec, options.out, options.run)
+    offset_against_code(options.spec, options.out, options.run)
+    trimmed_step(options.spec, options.out, options.run)
     noise_spectrum(options.spec, options.out, options.run)
     thd_spectrum(options.spec, options.out, options.run)
     load_margin(options.datasheet, options.out, options.datasheet_run)
