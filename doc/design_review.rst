@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work against the specification and the
 locked rows, by working concrete cases through it by hand. A second reading of
 the plan added the mode controller case, and the review of the first circuit
-added cases 11 to 15. The table keeps each failing case, its severity, what was
-done about it and the run that covers it. Figures in the last column of cases
+added cases 11 to 15. The review of the trim plan added cases 16 to 20, and
+cases 21 to 24 are repairs found in the review of the drawn core. The table
+keeps each failing case, its severity, what was done about it and the run that
+covers it. Figures in the last column of cases
 1 to 10 come from the ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit
 520d6a5, schematic netlists. Cases 11 to 15 name their own runs.
 
@@ -152,3 +154,73 @@ done about it and the run that covers it. Figures in the last column of cases
        at every corner but underdamped. The rows with 0.4 stay pending after
        three recorded attempts, and rows with 0.1 guard the stability.
      - local: least damping 0.220 in fast mode (ss_cold) and 0.159 in low power (ff_cold), extracted core (CI run on commit d5c2b0f).
+   * - 16
+     - A ratio trim alone leaves the step tail, because the MIM mismatch makes
+       the capacitive ratios differ about as much as the resistive ones, and no
+       DC reading finds a capacitor code.
+     - high
+     - A capacitor trim moves a unit bank behind a 17 fF MIM between the inp
+       and vfb sides of the inp floating gate by its bottom plates, in 0.5 fF
+       steps over about ±8 fF, and its code comes from the output 10 us after
+       a 0.1 V to 1.5 V step against its value 400 us later.
+     - settle_mc_fast and settle_mc_lp, every sample with the codes held, CI_STEP.
+   * - 17
+     - One offset word cannot serve both modes: the systematic offset and the
+       weight of a correction behind the dividers move with the inversion
+       level of the pair.
+     - high
+     - One offset word for each mode, selected by fast inside bucor_pair, both
+       found in the same test, each in its own mode.
+     - offset_trimmed in both modes at every corner, CI_TRIM.
+   * - 18
+     - A correction that is a current against gm1 grows with UT, so a code
+       found at 27 C drifts by about a quarter at 100 C.
+     - high
+     - The correction is a current set by ibias through a res_xhigh_po strip
+       between each follower and its pair gate, a voltage that keeps its value
+       at the input. Codes found at 27 C were held at 0 C and 100 C on the
+       schematic before the layout was drawn (failure notes, offset correction
+       held over temperature and supply).
+     - offset_trimmed at ss_cold, ss_hot, ff_cold and ff_hot, CI_TRIM.
+   * - 19
+     - A trim search of its own in each of the 300 offset runs, by operating
+       points, would double the CPU time past what a 2-core machine allows.
+     - high
+     - One run of each corner, mode and sample measures the untrimmed levels,
+       finds the codes at 27 C and 1.8 V from measured errors with no
+       bisection, and measures the trimmed levels and the step, all in dwells
+       of two transients. The step bench keeps only the nominal rows.
+     - CI time and summed run time of the clean-clone run, CI_TIME.
+   * - 20
+     - Quantisation sized from the offset alone lets the ratio code leave half
+       of the step band on a 1.4 V step.
+     - medium
+     - Ratio step 0.49 mV/V (0.033 % in the divider ratio), offset step
+       0.42 mV, and a written budget of 1.81 mV in the README.
+     - trim_ratio_steps, trim_cap_steps and trim_offset_steps at tt, and
+       offset_trimmed, CI_TRIM.
+   * - 21
+     - ``make bench BENCH=track CORNER=tt`` on a fresh clone stopped because
+       the drawn cells' GDS and the controller's build were not there.
+     - medium
+     - The bench target builds the layout and the controller first.
+     - The README's two commands run on a fresh clone with an empty HOME, FRESH_RUN.
+   * - 22
+     - The README called the model's THD a lower bound because the model
+       leaves out the dividers' voltage coefficients, with no transistor run
+       behind the claim.
+     - low
+     - ``make thd`` runs the specification's tone through the transistor
+       buffer with the model's spectrum method. THD_WORDS
+     - THD_RUN
+   * - 23
+     - The local loops of Cc and the class-AB control are underdamped.
+     - medium
+     - They stay pending with their three attempts until bucor_fc and bucor_out
+       are drawn and damped.
+     - local_damping_fast and local_damping_lp, pending.
+   * - 24
+     - The review table had no rows for the trim plan or these repairs.
+     - low
+     - Rows 16 to 23.
+     - This table.

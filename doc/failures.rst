@@ -324,3 +324,71 @@ In Icarus 13, ``$isunknown`` on a concatenation of fast and ready returned 1
 for known values, so a reset test built on it counts known outputs as unknown.
 Fix: the testbench reduces the two outputs with an XOR and compares the result
 with X.
+
+Trim codes changed within a transient left the physical state
+-------------------------------------------------------------
+
+The first offset bench with the trim search changed each code with ``alter``
+inside one transient. At ff_cold in fast mode 19 of 30 samples ended with out
+at a rail and nodes beyond them (vfb at 2.4 V, a floating gate at -2.1 V), a
+few microseconds after a code change. Three causes were found in turn:
+
+- A code bit stepped in one time step. With 1 ns edges on the trim pins the
+  failures fell to 2 of 30.
+- Short strips. res_xhigh_po scales its voltage coefficient with 1/L, and the
+  body resistance of the 1.4 um to 44 um strips of the ratio trim (0.35 um
+  wide) falls towards zero at a few tens of volts across a strip, which Newton
+  reached on the first step after a code change. The 17.5 kohm strips of the
+  offset trim had the same form. Fix: every trim strip is 2.85 um wide and
+  proportionally longer, which moves that point beyond 80 V. With 1 us edges
+  on the trim pins and a breakpoint at each code change, 30 of 30 samples at
+  ff_cold passed.
+- Steps of 2 us over the switching of the internal word inverters. Across all
+  five corners one run of 300 still left the rails (ff_cold, low power,
+  sample 14, at the offset code change of the search). A run with 0.2 us steps
+  found the state of the buffer. Fix: a search or dwell record that leaves the
+  rails is run again once with 0.2 us steps, and the offset bench prints the
+  number of such repeats (``retries``).
+
+The same deck with ideal steps on the input (``alter`` of a DC source) left
+the buffer at VDD after a 1.7 V to 0.1 V jump, where a 10 ns edge recovers in
+1 us. Every level change now comes from a PWL source with 10 us ramps, and the
+spec's step keeps its 10 ns edge.
+
+Offset correction held over temperature and supply
+--------------------------------------------------
+
+The offset correction is a current set by ibias through a res_xhigh_po strip
+between each follower and its pair gate, so its value at the input is a
+voltage times the divider ratio. To show that it holds, the codes of every
+sample were found at 27 C and 1.8 V and held at each corner, on the schematic
+netlists before any trim was drawn (``signoff sim signoff/bucor.toml offset
+--schematic``, all five corners, 30 samples, both modes, 2026-12-25). The
+largest |out - inp| over the five levels was:
+
+========  =========  ================
+Corner    Fast (mV)  Low power (mV)
+========  =========  ================
+tt        0.49       0.61
+ss_cold   1.09       1.15
+ss_hot    0.50       0.54
+ff_cold   0.43       0.60 (29 runs)
+ff_hot    0.41       0.53
+========  =========  ================
+
+ss_cold is the worst corner. The 30th ff_cold low-power run is the false state
+of the note above. The ngspice models give res_xhigh_po no temperature
+coefficient, so in silicon the correction holds only if ibias is made from a
+voltage across a resistor of the same kind.
+
+pair_track at 6.6 mV after the offset trim
+------------------------------------------
+
+``signoff run signoff/bucor_pair.toml`` gave pair_track 6.58 mV at tt against
+2 mV once the offset trim was drawn, and 6.85 mV on the schematic. At
+mid-range each strip carries 0.5 uA, which lifts both pair gates 8.75 mV above
+their followers, while the replica gate sat on its follower. In the buffer the
+gm loop takes this up as a common-mode shift, but the replica no longer
+matched the pair. Fix: the replica gate gets a 70 kohm strip carrying half of
+its quarter share of the trim current, so it sits 8.75 mV above its follower
+as well. pair_track became -0.56 mV on the schematic.

@@ -33,6 +33,10 @@ Sections III and IV.
 | out | out | drives the 2 pF sampling capacitor |
 | fast | in | 1 selects the fast mode, CMOS levels |
 | ibias | in | 1 µA sourced into the pin from a reference, 0.95 µA to 1.2 µA |
+| ratio5 … ratio0 | in | ratio trim word, static CMOS levels, code 32 untrimmed |
+| cap4 … cap0 | in | capacitor trim word, static CMOS levels, code 16 untrimmed |
+| offset_fast6 … offset_fast0 | in | offset trim word of the fast mode, static CMOS levels, code 64 untrimmed |
+| offset_lp6 … offset_lp0 | in | offset trim word of the low-power mode, static CMOS levels, code 64 untrimmed |
 
 The input is resistive at DC: 60 MΩ to vfb, which is the same as 40 MΩ to 0.42·VDD, so the input
 current is at most 26 nA at 1.8 V. A source resistance Rs adds an error of Rs·(vin − 0.42·VDD)/40 MΩ,
@@ -59,6 +63,65 @@ vfb_ls, and as bucor, with both on one net.
 | bucor_fbota | three-mirror OTA with lvt PMOS inputs, low-voltage cascoded mirrors and a 3 pF load on vfb |
 | bucor_fc | folded cascode into a cascoded NMOS mirror, 2 × 0.65 pF Cc into the cascode sources |
 | bucor_out | lvt output devices, floating class-AB pair and its two translinear stacks |
+
+## Trim
+
+A die carries mismatch, and its output error at DC is a straight line in the input,
+e(vin) = Vos0 + 1.5·δR·(vin − 0.42·VDD), where δR is the relative difference between the resistor
+ratios of the two dividers and Vos0 is everything behind them. Right after a step the capacitor
+ratios rule instead, so a difference δC between them leaves a tail that decays with the 64 µs
+divider time constant. Three trims take a die back to the nominal part. Each word is a static
+CMOS input, for fuses or registers of the SoC, and the code at mid-range is the untrimmed part, at
+which every locked row is measured.
+
+| Word | Bits | Acts on | Step | Range | Untrimmed code |
+|---|---|---|---|---|---|
+| ratio | 6 | binary res_xhigh_po strips in series with the vfb arm of the inp divider, at its vfb end | 10 kΩ, a slope of 0.49 mV/V at the output | ±16 mV/V | 32 |
+| cap | 5 | a unit MIM bank behind a 17 fF MIM on the inp floating gate, each unit switched by its bottom plate between inp and vfb | 0.5 fF, 0.036 % of the capacitive ratio | ±0.55 % | 16 |
+| offset_fast, offset_lp | 7 each | a current set by ibias through a 17.5 kΩ strip between each follower and its pair gate, one word for each mode, selected by fast | 0.42 mV at the input | ±27 mV | 64 |
+
+The inn divider and the gn side carry the same strips, MIMs, switches and current units held at
+mid-range, so both sides stay alike. No switch junction sits on a floating gate, the node between
+the small MIM and its bank carries MIM plates alone, and no trim adds a device at dp or ns1. The
+offset correction is a voltage from ibias and poly alone, so it keeps its value at the input over
+temperature and supply as long as ibias comes from a voltage across a resistor of the same kind.
+Every unit of the offset current enters the same follower whichever way it is steered, so the
+follower current does not move with the code. The steps are from the trim benches at tt
+(trim_ratio, trim_cap, trim_offset). The ranges cover more than 4 σ of the spread of the untrimmed
+samples, and no code of the search comes within 12 steps of either end.
+
+### Test procedure
+
+The codes are found as a production test would, with the telemetry ADC reading a reference directly
+and through the buffer, at 27 °C and 1.8 V on the die's own process and mismatch:
+
+1. With every word at mid-range, read out − inp at 0.1 V and at 1.7 V. The slope gives the ratio
+   code, 32 − round(slope / 0.49 mV/V).
+2. Step the input from 0.1 V to 1.5 V and read the output 10 µs after the edge against its value
+   400 µs later. The difference gives the capacitor code, 16 − round(tail / 0.7 mV).
+3. At 0.9 V in each mode, read out − inp. It gives that mode's offset word,
+   64 − round(error / 0.42 mV).
+4. Check the offset once, and move the word by the rounded residue if that exceeds 0.6 of a step.
+
+The codes then hold at every supply and temperature. The offset bench runs this search in every
+one of its 300 runs before it measures the trimmed levels at the corner, in dwells of one
+transient (benches/offset.sp).
+
+### Budget
+
+The trimmed offset must stay within 2 mV at every level, corner and mode. We set the steps from
+this budget:
+
+| Term | Allowance | Source |
+|---|---|---|
+| ratio quantisation | 0.26 mV | half a step of 0.49 mV/V at 1.05 V from 0.42·VDD (ff, level 1) |
+| offset quantisation and check | 0.25 mV | 0.6 of a 0.42 mV step |
+| modes | 0 | one offset word for each mode, found in that mode |
+| drift from 27 °C to 0 °C and 100 °C, and supply | 1.2 mV | measured, codes held at every corner |
+| dwell settling | 0.1 mV | 300 µs dwells, four divider time constants at ss_cold |
+| total | 1.81 mV | |
+
+TRIM_RESULTS
 
 ## Layout
 
