@@ -16,8 +16,13 @@ bench: layout cosim
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The simulated netlist of a drawn cell is Magic's extraction with identical parallel devices merged.
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py $(DRAWN)
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
+	  $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 signoff: layout
 	@for config in signoff/*.toml; do \

@@ -68,13 +68,13 @@ set cap_step_set = 0.7e-3
 set offset_step_set = 0.42e-3
 
 * SEARCH AT 27 C AND 1.8 V
-* A record that leaves the rails is run again with 0.2 us steps. With 2 us steps a code change
+* A record that leaves the rails is run again with 0.2 us steps. With steps of microseconds a code change
 * has now and then thrown Newton onto a false state of the whole buffer.
 option temp = 27
 alterparam search = 1
 alterparam vdd = 1.8
 set tries = 0
-set stepmax = 2u
+set stepmax = 5u
 set done = 0
 while $done = 0
   reset
@@ -215,7 +215,7 @@ option temp = $tcorner
 alterparam search = 0
 alterparam vdd = $vcorner_set
 set tries = 0
-set stepmax = 2u
+set stepmax = 5u
 set done = 0
 while $done = 0
   reset
