@@ -5,26 +5,28 @@ CONFIG ?= signoff/bucor.toml
 BENCH ?= track
 CORNER ?= tt
 
-.PHONY: setup bench test layout signoff results crossings datasheet thd plots clean cosim logic-bench flow-bench
+.PHONY: setup bench test layout netlists signoff results crossings datasheet thd plots clean cosim logic-bench flow-bench
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-bench: layout cosim
+bench: netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The simulated netlist of a drawn cell is Magic's extraction with identical parallel devices merged.
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py $(DRAWN)
+
+# The simulated netlist of a drawn cell is Magic's extraction with identical parallel devices merged.
+netlists: layout
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
 	  $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
-signoff: layout
+signoff: netlists cosim
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -23,9 +23,12 @@ def test_bench_seconds(tmp_path):
     assert run_times.bench_seconds(tmp_path) == {"model": (40.0, 1), "offset": (42.5, 2)}
 
 
-def test_folder_without_start_fails(tmp_path):
-    folder = tmp_path / "offset" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("x")
-    with pytest.raises(ValueError, match="neither run.sp"):
+def test_folder_without_start_counts_from_oldest_file(tmp_path):
+    run_folder(tmp_path / "flow" / "run", 300.0, 360.0, start_name="report.txt")
+    assert run_times.bench_seconds(tmp_path) == {"flow": (60.0, 1)}
+
+
+def test_empty_run_folder_fails(tmp_path):
+    (tmp_path / "offset" / "tt").mkdir(parents=True)
+    with pytest.raises(ValueError, match="holds no file"):
         run_times.bench_seconds(tmp_path)

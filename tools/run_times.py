@@ -4,11 +4,15 @@ import sys
 
 
 def run_seconds(folder):
-    """From the deck or command's start file to the last file the run wrote, in seconds."""
-    files = [path for path in folder.iterdir() if path.is_file()]
+    """From the deck or command's start file to the last file the run wrote, in seconds.
+
+    A folder with neither (a command bench's) counts from its oldest file."""
+    files = [path for path in folder.rglob("*") if path.is_file()]
+    if not files:
+        raise ValueError(f"{folder} holds no file")
     starts = [path.stat().st_mtime for path in files if path.name in ("run.sp", "run.log.cmd")]
     if not starts:
-        raise ValueError(f"{folder} has neither run.sp nor run.log.cmd")
+        starts = [path.stat().st_mtime for path in files]
     return max(path.stat().st_mtime for path in files) - min(starts)
 
 
