@@ -19,11 +19,11 @@ test:
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py $(DRAWN)
 
-# The simulated netlist of a drawn cell is Magic's extraction with identical parallel devices merged.
+# The simulated netlist of a drawn cell is Magic's extraction, simplified without changing the circuit.
 netlists: layout
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
-	  $(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  $(PYTHON) tools/simplify_extraction.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
 signoff: netlists cosim

@@ -55,6 +55,18 @@ def read_gm(path, vdd):
     return levels, np.abs(gm), float(np.sign(gm[0]))
 
 
+def read_gm_response(path):
+    """(frequencies, complex gm against its first point) of the gm block's sweep at mid-supply."""
+    table = read_table(path, 5)
+    frequency = table.real("frequency")
+    gm = table.real("gm_real") + 1j * table.real("gm_imag")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError(f"{Path(path).name}: the frequencies are not rising from above 0")
+    if gm[0] == 0:
+        raise MeasurementError(f"{Path(path).name}: gm is zero at its first frequency")
+    return frequency, gm / gm[0]
+
+
 def read_operating_point(path):
     table = read_table(path)
     if len(table) != 1:
@@ -118,18 +130,29 @@ def slew_rate(tail, cc):
 
 # LOOP
 
-def loop_gain(frequency, gm, rt, cc, f2):
-    """Two-pole loop gain of the buffer: gm into the Cc integrator with its finite gain, and one more pole."""
+def gm_shape(frequency, response):
+    """The input stage's gm at each frequency against its low-frequency value, from a measured response
+    (frequencies, complex ratio), held flat beyond its ends; 1 where no response is given."""
+    if response is None:
+        return np.ones_like(np.asarray(frequency, dtype=float))
+    known, ratio = response
+    where = np.log(np.asarray(frequency, dtype=float))
+    return np.interp(where, np.log(known), ratio.real) + 1j * np.interp(where, np.log(known), ratio.imag)
+
+
+def loop_gain(frequency, gm, rt, cc, f2, response=None):
+    """Two-pole loop gain of the buffer: gm into the Cc integrator with its finite gain, and one more pole.
+    A measured gm response adds the input stage's own poles and zeros, such as the offset trim's doublet."""
     a0 = gm * rt
     fd = 1 / (2 * math.pi * rt * cc)
     s = 1j * np.asarray(frequency, dtype=float)
-    return a0 / ((1 + s / fd) * (1 + s / f2))
+    return a0 * gm_shape(frequency, response) / ((1 + s / fd) * (1 + s / f2))
 
 
-def gbw(gm, rt, cc, f2):
+def gbw(gm, rt, cc, f2, response=None):
     """Unity-gain frequency of loop_gain, in Hz."""
     first = gm / (2 * math.pi * cc)
-    magnitude = lambda f: abs(loop_gain(f, gm, rt, cc, f2)) - 1
+    magnitude = lambda f: abs(loop_gain(f, gm, rt, cc, f2, response)) - 1
     if magnitude(first / 1e3) <= 0:
         raise MeasurementError("the loop gain of the model is below 1 at a thousandth of gm/Cc")
     return float(optimize.brentq(magnitude, first / 1e3, first * 10, xtol=1e-6 * first))

@@ -172,7 +172,8 @@ def figures():
 
     # MODEL
     values, passives = parameters(folder, vdd, temp, point)
-    gbw_model = model.gbw(values.gm_mid, values.rt_mid, values.cc, values.f2)
+    response = model.read_gm_response(folder / "model_gm_response.txt")
+    gbw_model = model.gbw(values.gm_mid, values.rt_mid, values.cc, values.f2, response)
     gbw_sim = simulated_gbw(folder)
     frequency, level = model.thd_spectrum(values)
     write_spectrum(folder / "model_thd_spectrum.csv", frequency, level)

@@ -193,3 +193,21 @@ def test_bench_fails_outside_signoff(monkeypatch, capsys):
     assert model_bench.main() == 1
     out, err = capsys.readouterr()
     assert out == "" and "SIGNOFF_DIR" in err
+
+
+def test_gbw_follows_a_measured_gm_response():
+    frequency = np.logspace(4, 7.5, 36)
+    flat = (frequency, np.full(36, 0.9 + 0j))
+    assert model.gbw(37e-6, 3e9, 1.3e-12, 1e15, flat) / model.gbw(37e-6, 3e9, 1.3e-12, 1e15) == pytest.approx(0.9, rel=1e-3)
+    step = (frequency, np.where(frequency < 1e6, 1.0, 0.5) + 0j)
+    assert model.gbw(37e-6, 3e9, 1.3e-12, 1e15, step) == pytest.approx(0.5 * 37e-6 / (2 * np.pi * 1.3e-12), rel=1e-3)
+
+
+def test_gm_response_needs_rising_frequencies(tmp_path):
+    path = tmp_path / "model_gm_response.txt"
+    path.write_text("frequency gm_real gm_imag\n" + "".join(f"{f} 1e-5 0\n" for f in (1e4, 1e5, 1e5, 1e6, 1e7)))
+    with pytest.raises(MeasurementError, match="not rising"):
+        model.read_gm_response(path)
+    path.write_text("frequency gm_real gm_imag\n" + "".join(f"{f} 2e-5 -1e-6\n" for f in (1e4, 1e5, 1e6, 1e7, 3e7)))
+    frequency, ratio = model.read_gm_response(path)
+    assert ratio[0] == 1 and len(frequency) == 5

@@ -132,3 +132,33 @@ def test_datasheet_figures_need_every_run(tmp_path):
     (folder / "run.log").write_text("psrr_1k_db          =  7.1e+01\nrin_mohm = 40.1\n")
     with pytest.raises(ValueError, match="2 of the 7"):
         results.datasheet_figures(tmp_path)
+
+
+def trim_values(tmp_path, skip=None):
+    lines = ["row,where,value,unit,netlist"]
+    for corner in results.CORNERS:
+        for fast in ("0", "1"):
+            if (corner, fast) == skip:
+                continue
+            for level in (0, 25, 50, 75, 100):
+                lines.append(f'offset_l{level},"{corner} fast={fast}, 3sigma of 30 samples",{-10 - level / 100},mV,x')
+                lines.append(f'offset_l{level},"{corner} fast={fast}, 3sigma of 30 samples",{9 + level / 40},mV,x')
+            for sample, (trimmed, step) in enumerate(((0.4, 0.7), (-1.2, 0.9), (0.8, 1.6)), 1):
+                lines.append(f"offset_trimmed,{corner} fast={fast} sample {sample},{abs(trimmed)},mV,x")
+                row = "settle_mc_fast" if fast == "1" else "settle_mc_lp"
+                lines.append(f"{row},{corner} fast={fast} sample {4 - sample},{step},us,x")
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_trim_table_picks_worst_and_sample(tmp_path):
+    table = results.trim_table(trim_values(tmp_path), "run X")
+    row = next(line for line in table.splitlines() if line.startswith("| ss_hot | low power |"))
+    assert row == "| ss_hot | low power | 11.5 | 1.20 | 2 | 1.60 | 1 |"
+    assert "Run: run X." in table
+
+
+def test_trim_table_needs_every_corner(tmp_path):
+    with pytest.raises(ValueError, match="ff_hot fast=0"):
+        results.trim_table(trim_values(tmp_path, skip=("ff_hot", "0")), "run X")

@@ -12,6 +12,11 @@ BEGIN = "<!-- results: written by tools/results.py, do not edit by hand -->"
 END = "<!-- end of results -->"
 SHEET_BEGIN = ".. characteristics: written by tools/results.py, do not edit by hand"
 SHEET_END = ".. end of characteristics"
+TRIM_BEGIN = "<!-- trim: written by tools/results.py, do not edit by hand -->"
+TRIM_END = "<!-- end of trim -->"
+SHEET_TRIM_BEGIN = ".. trim: written by tools/results.py, do not edit by hand"
+SHEET_TRIM_END = ".. end of trim"
+MODE_NAMES = {"1": "fast", "0": "low power"}
 SOURCES = {"model": "model, extracted blocks", "logic": "RTL", "flow": "routed netlist"}
 
 
@@ -171,6 +176,59 @@ def characteristics(config, values_csv, pending_path, run, extra=()):
     return "\n".join(lines)
 
 
+def where_parts(where):
+    """(corner, fast, sample) of a values.csv place such as 'ff_cold fast=0 sample 14'."""
+    match = re.fullmatch(r"(\w+) fast=([01])(?:\.0)?(?:,? (?:sample (\d+)|3sigma of \d+ samples))?", where)
+    if not match:
+        raise ValueError(f"values.csv place '{where}' is not 'CORNER fast=F sample K'")
+    return match[1], match[2], match[3]
+
+
+def trim_rows(values_csv):
+    """Per corner and mode: untrimmed 3-sigma bound (worst of the five level rows), and the worst
+    trimmed offset and trimmed step with their samples."""
+    found = {}
+    with open(values_csv) as handle:
+        for entry in csv.DictReader(handle):
+            name = entry["row"]
+            if not (name.startswith("offset_l") or name in ("offset_trimmed", "settle_mc_fast", "settle_mc_lp")):
+                continue
+            corner, fast, sample = where_parts(entry["where"])
+            value = float(entry["value"])
+            slot = found.setdefault((corner, fast), {})
+            key = "untrimmed" if name.startswith("offset_l") else ("trimmed" if name == "offset_trimmed" else "step")
+            if name.startswith("settle_mc") and (name == "settle_mc_fast") != (fast == "1"):
+                continue
+            best = slot.get(key)
+            if best is None or abs(value) > abs(best[0]):
+                slot[key] = (value, sample)
+    return found
+
+
+def trim_table(values_csv, run, rst=False):
+    found = trim_rows(values_csv)
+    header = ["Corner", "Mode", "Before trim, 3σ (mV)", "Codes held, worst (mV)", "Sample",
+              "Step under mismatch, worst (µs)", "Sample"]
+    body = []
+    for corner in CORNERS:
+        for fast in ("1", "0"):
+            slot = found.get((corner, fast))
+            if not slot or len(slot) != 3:
+                raise ValueError(f"{values_csv} lacks the trim figures of {corner} fast={fast}")
+            body.append([corner, MODE_NAMES[fast], f"{slot['untrimmed'][0]:.1f}", f"{slot['trimmed'][0]:.2f}",
+                         slot["trimmed"][1], f"{slot['step'][0]:.2f}", slot["step"][1]])
+    intro = f"Worst over 30 samples and the five levels at each corner and mode. Run: {run}."
+    if rst:
+        lines = [SHEET_TRIM_BEGIN, "", intro.replace("`", "``"), "", ".. list-table::", "   :header-rows: 1", ""]
+        for cells in [header] + body:
+            lines.append("   * - " + cells[0])
+            lines.extend("     - " + cell for cell in cells[1:])
+        return "\n".join(lines + ["", SHEET_TRIM_END])
+    lines = [TRIM_BEGIN, "", intro, "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in body]
+    return "\n".join(lines + ["", TRIM_END])
+
+
 def datasheet_figures(folder):
     """Supply rejection and input resistance from the runs of `make datasheet`."""
     values = {}
@@ -223,6 +281,10 @@ def main():
         sys.exit(f"{options.readme} has no results markers")
     new = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END),
                  lambda _: table(options.config, options.values, options.pending, run, cell_runs), text, flags=re.S)
+    if TRIM_BEGIN not in new or TRIM_END not in new:
+        sys.exit(f"{options.readme} has no trim markers")
+    new = re.sub(re.escape(TRIM_BEGIN) + ".*?" + re.escape(TRIM_END),
+                 lambda _: trim_table(options.values, run), new, flags=re.S)
     options.readme.write_text(new)
 
     sheet = options.sheet.read_text()
@@ -232,6 +294,10 @@ def main():
     sheet = re.sub(re.escape(SHEET_BEGIN) + ".*?" + re.escape(SHEET_END),
                    lambda _: characteristics(options.config, options.values, options.pending, run, extra), sheet,
                    flags=re.S)
+    if SHEET_TRIM_BEGIN not in sheet or SHEET_TRIM_END not in sheet:
+        sys.exit(f"{options.sheet} has no trim markers")
+    sheet = re.sub(re.escape(SHEET_TRIM_BEGIN) + ".*?" + re.escape(SHEET_TRIM_END),
+                   lambda _: trim_table(options.values, run, rst=True), sheet, flags=re.S)
     options.sheet.write_text(sheet)
 
 

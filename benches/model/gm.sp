@@ -51,13 +51,30 @@ echo "idc vfb vdp vdn idp idn" > model_op.txt
 echo "$&idc $&vfbdc $&vdpdc $&vdndc $&idpdc $&idndc" >> model_op.txt
 
 * GM AGAINST COMMON MODE
+* At mid-supply the sweep runs on to 30 MHz, so the model sees the input stage's response up to
+* past the crossover.
 echo "level gm" > model_gm.txt
+echo "frequency gm_real gm_imag" > model_gm_response.txt
 foreach frac 0 0.5 1
   alterparam level = $frac
   reset
-  ac lin 1 10k 10k
+  ac dec 10 10k 30meg
   let gm = real(i(vpg) + i(vng))
-  echo "$frac $&gm" >> model_gm.txt
+  let first = gm[0]
+  echo "$frac $&first" >> model_gm.txt
+  if $frac = 0.5
+    let gmc = i(vpg) + i(vng)
+    let gmr = real(gmc)
+    let gmi = imag(gmc)
+    let k = 0
+    while k < length(gmr)
+      let f = real(frequency[k])
+      let re = gmr[k]
+      let im = gmi[k]
+      echo "$&f $&re $&im" >> model_gm_response.txt
+      let k = k + 1
+    end
+  end
 end
 .endc
 .end

@@ -4,6 +4,7 @@ import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+STRIP = re.compile(r"sky130_fd_pr__res_\w+_po_\w+")
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 AREAS = ("ad", "as", "pd", "ps")
@@ -73,18 +74,72 @@ def merge(text):
     return "\n".join(text_out) + "\n", sum(groups[key]["count"] for key in order), len(order)
 
 
+def parse_strip(line):
+    """(name, r0, r1, sub, model, length) of a fixed-width poly resistor line, or None."""
+    words = line.split()
+    if len(words) != 6 or words[0][0] not in "xX" or not STRIP.fullmatch(words[4]) or not words[5].startswith("l="):
+        return None
+    return words[0], words[1], words[2], words[3], words[4], number({"l": words[5][2:]}, "l", line)
+
+
+def tidy(text):
+    """Drops devices whose terminals are all one net, and joins strips that run in series through a
+    net that nothing else but capacitors touches. That net's capacitors move to the joined strip's
+    first end."""
+    lines = text.splitlines()
+    ports = set()
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            ports.update(line.split()[2:])
+    lines = [line for line in lines
+             if not (line[:1] in "xX" and len(line.split()) > 4 and len(set(line.split()[1:5 if parse_device(line)
+                                                                                       else 4])) == 1)]
+    joined = 0
+    while True:
+        strips = {k: parse_strip(line) for k, line in enumerate(lines) if parse_strip(line)}
+        touches = {}
+        for k, line in enumerate(lines):
+            words = line.split()
+            if not words or words[0][0] not in "xXrR":
+                continue
+            nets = words[1:3] if k in strips else words[1:5 if parse_device(line) else 3]
+            for net in nets:
+                touches.setdefault(net, []).append(k)
+        found = None
+        for net, users in touches.items():
+            if net in ports or len(users) != 2 or not all(k in strips for k in users):
+                continue
+            first, second = (strips[k] for k in users)
+            if first[3:5] == second[3:5] and first[4].endswith("_2p85"):
+                found = net, users
+                break
+        if found is None:
+            break
+        net, (k1, k2) = found
+        one, two = strips[k1], strips[k2]
+        start = one[1] if one[2] == net else one[2]
+        end = two[1] if two[2] == net else two[2]
+        lines[k1] = f"{one[0]} {start} {end} {one[3]} {one[4]} l={one[5] + two[5]:.6g}"
+        del lines[k2]
+        lines = [" ".join(start if word == net else word for word in line.split()) if line[:1] in "cC" else line
+                 for line in lines]
+        joined += 1
+    return "\n".join(lines) + "\n", joined
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Merge identical parallel MOSFETs of an extracted netlist.")
+    parser = argparse.ArgumentParser(description="Merge parallel MOSFETs and series trim strips of an extracted netlist.")
     parser.add_argument("source", type=pathlib.Path, help="netlist from signoff extract")
     parser.add_argument("target", type=pathlib.Path)
     options = parser.parse_args()
     try:
-        text, before, after = merge(options.source.read_text())
+        text, joined = tidy(options.source.read_text())
+        text, before, after = merge(text)
     except (OSError, ValueError) as error:
-        sys.exit(f"merge_parallel: {error}")
+        sys.exit(f"simplify_extraction: {error}")
     options.target.parent.mkdir(parents=True, exist_ok=True)
     options.target.write_text(text)
-    print(f"{options.target}: {before} MOSFETs as {after}")
+    print(f"{options.target}: {before} MOSFETs as {after}, {joined} series strip joints removed")
 
 
 if __name__ == "__main__":
