@@ -392,3 +392,21 @@ gm loop takes this up as a common-mode shift, but the replica no longer
 matched the pair. Fix: the replica gate gets a 70 kohm strip carrying half of
 its quarter share of the trim current, so it sits 8.75 mV above its follower
 as well. pair_track became -0.56 mV on the schematic.
+
+Runs several times slower on the drawn trims
+--------------------------------------------
+
+The first clean-clone CI run with the trims drawn spent 559 s on each burst run
+and 136 s on each loop run, three to seven times the figures before the trims,
+and was stopped. Magic extracts every unit of the offset DAC and every dummy as
+a device of its own: bucor_pair came out with 517 MOSFETs and bucor_lshift with
+173, where the schematics hold about 120 instances with ``m``. The trim strips,
+drawn as straight bars of up to 112 um, added 20 res_xhigh_po instances, each
+costly to evaluate. Fix: ``make netlists`` extracts each drawn cell with
+``signoff extract`` and tools/simplify_extraction.py merges identical parallel
+MOSFETs into one device with ``mult=N m=N`` (the kit scales the mismatch of a
+device by 1/sqrt(mult)), joins the bars of each 2.85 um trim strip and drops
+dummies whose terminals are all on one net. signoff/bucor.toml simulates those
+netlists through its ``extracted`` keys, and signoff matches them against the
+schematics. The MOSFETs fell to 212, and one transient operating point of the
+buffer went from 5.8 s to 4.3 s with 45 nV of difference at the output.
