@@ -375,6 +375,13 @@ def draw_inverter_half(cell, device, x, width, low, high, lane_left):
     dv.box(cell, "met1", source.left, source.bottom, lane_left + 0.1, source.top)
 
 
+
+def draw_bit_inverter(cell, pins, name, input_y, output_y):
+    """The inverter of one trim bit between its input line and its complement line, and its pin."""
+    draw_inverter_half(cell, "pfet_01v8", X_INVERTER_P, INVERTER_P, input_y, output_y, X_NTAP[0])
+    draw_inverter_half(cell, "nfet_01v8", X_INVERTER_N, INVERTER_N, input_y, output_y, X_PTAP[0])
+    pins[name] = db.DBox(PIN_X[0], output_y - 0.2, PIN_X[1], output_y + 0.2)
+
 def draw_gate_pair(cell, low, top, n_size, p_size):
     """Transmission gate between two node lines, NMOS gate line below, PMOS gate line above.
 
@@ -460,11 +467,7 @@ def draw_ratio_trim(cell, side, line_top):
         hline(cell, n_line[0], X_PTAP[1], n_line[1])
         hline(cell, p_line[0], PIN_X[1], p_line[1])
         if side == "p":
-            draw_inverter_half(cell, "pfet_01v8", X_INVERTER_P, INVERTER_P, n_line[1],
-                               p_line[1], X_NTAP[0])
-            draw_inverter_half(cell, "nfet_01v8", X_INVERTER_N, INVERTER_N, n_line[1],
-                               p_line[1], X_PTAP[0])
-            pins["ratio%d" % bit] = db.DBox(PIN_X[0], p_line[1] - 0.2, PIN_X[1], p_line[1] + 0.2)
+            draw_bit_inverter(cell, pins, "ratio%d" % bit, n_line[1], p_line[1])
         else:
             # Held at mid-range: only the 320 kohm strip is in
             on = bit < RATIO_BITS - 1
@@ -591,11 +594,7 @@ def draw_cap_trim(cell, side, fg_band):
             for y in (y1, y2):
                 dv.via_stack(cell, x1, y - 0.3, x2, y + 0.3, "met2", "met3")
         if side == "p":
-            draw_inverter_half(cell, "pfet_01v8", X_INVERTER_P, INVERTER_P, n_vfb[1],
-                               p_vfb[1], X_NTAP[0])
-            draw_inverter_half(cell, "nfet_01v8", X_INVERTER_N, INVERTER_N, n_vfb[1],
-                               p_vfb[1], X_PTAP[0])
-            pins["cap%d" % bit] = db.DBox(PIN_X[0], p_vfb[1] - 0.2, PIN_X[1], p_vfb[1] + 0.2)
+            draw_bit_inverter(cell, pins, "cap%d" % bit, n_vfb[1], p_vfb[1])
         else:
             # Held at code 16: only the largest group on the input
             largest = bit == max(CAP_BITS)

@@ -29,6 +29,17 @@ Mim = namedtuple("Mim", "cell bottom top")
 Resistor = namedtuple("Resistor", "cell ends length fingers")
 
 
+def _xpoly_markers(cell, layout):
+    """Implants and markers around all the poly of an xhigh_po cell."""
+    poly_box = cell.dbbox_per_layer(layer(layout, "poly"))
+    for layer_name, margin_x, margin_y in (
+            ("npc", XPOLY_NPC_MARGIN, XPOLY_NPC_MARGIN),
+            ("psdm",) + XPOLY_PSDM_MARGIN,
+            ("urpm",) + XPOLY_URPM_MARGIN):
+        box(cell, layer_name, poly_box.left - margin_x, poly_box.bottom - margin_y,
+            poly_box.right + margin_x, poly_box.top + margin_y)
+
+
 def _cut_array(cell, name, left, bottom, right, top, size, pitch):
     columns = int((right - left - size) / pitch + 1e-6) + 1
     rows = int((top - bottom - size) / pitch + 1e-6) + 1
@@ -138,13 +149,7 @@ def xpoly_resistor(layout, length, fingers=1, name=None):
         box(cell, "met1", x - half, slot0, x + half, slot1)
 
     # Implants and markers
-    poly_box = cell.dbbox_per_layer(layer(layout, "poly"))
-    for layer_name, margin_x, margin_y in (
-            ("npc", XPOLY_NPC_MARGIN, XPOLY_NPC_MARGIN),
-            ("psdm",) + XPOLY_PSDM_MARGIN,
-            ("urpm",) + XPOLY_URPM_MARGIN):
-        box(cell, layer_name, poly_box.left - margin_x, poly_box.bottom - margin_y,
-            poly_box.right + margin_x, poly_box.top + margin_y)
+    _xpoly_markers(cell, layout)
 
     return Resistor(cell, _xpoly_ends(finger, fingers), drawn, fingers)
 
@@ -213,11 +218,5 @@ def xpoly_bar(layout, width, length):
         box(cell, "li1", -half, slot0 - XPOLY_SLOT_END, half, slot1 + XPOLY_SLOT_END)
         _cut_array(cell, "mcon", -half, slot0 + 0.06, half, slot1 - 0.06, MCON_SIZE, MCON_PITCH)
         box(cell, "met1", -half, slot0, half, slot1)
-    poly_box = cell.dbbox_per_layer(layer(layout, "poly"))
-    for layer_name, margin_x, margin_y in (
-            ("npc", XPOLY_NPC_MARGIN, XPOLY_NPC_MARGIN),
-            ("psdm",) + XPOLY_PSDM_MARGIN,
-            ("urpm",) + XPOLY_URPM_MARGIN):
-        box(cell, layer_name, poly_box.left - margin_x, poly_box.bottom - margin_y,
-            poly_box.right + margin_x, poly_box.top + margin_y)
+    _xpoly_markers(cell, layout)
     return Resistor(cell, ends, length, 1)
