@@ -3,10 +3,11 @@ BUCOR datasheet
 
 BUCOR is a rail-to-rail unity-gain buffer for SKY130 (sky130A) that drives the 2 pF sampling
 capacitor of an on-die telemetry ADC. It reads supply droop and thermal diodes anywhere from 0 V
-to VDD, draws about 21 µA in its always-on low-power mode and about 82 µA in its fast mode, and
+to VDD, draws about 24 µA in its always-on low-power mode and about 85 µA in its fast mode, and
 comes with a small mode controller in RTL that switches it to the fast mode for burst sampling.
-Figures without a run of their own come from the CI run of commit b22bfe9 on the extracted core,
-as in the characteristics table.
+Three static trim words take a die's offset within 1 mV at every corner. Figures without a run of
+their own come from the CI run of commit 23c7eca on the extracted core, as in the characteristics
+table.
 
 The input pair sees both inputs through PMOS source followers whose floating gates sit on
 compensated capacitive dividers, fg = vin/3 + 2·vfb/3. A feedback OTA holds the pair's common
@@ -40,6 +41,18 @@ Pins
    * - ibias
      - in
      - 1 µA sourced into the pin, 0.95 µA to 1.2 µA
+   * - ratio5 … ratio0
+     - in
+     - ratio trim word, static CMOS levels, code 32 untrimmed
+   * - cap4 … cap0
+     - in
+     - capacitor trim word, static CMOS levels, code 16 untrimmed
+   * - offset_fast6 … offset_fast0
+     - in
+     - offset trim word of the fast mode, static CMOS levels, code 64 untrimmed
+   * - offset_lp6 … offset_lp0
+     - in
+     - offset trim word of the low-power mode, static CMOS levels, code 64 untrimmed
    * - clk
      - in (bucor_ctrl)
      - ADC clock, 50 ns period
@@ -57,9 +70,9 @@ Modes and the controller
 ------------------------
 
 The low-power mode is the normal state. It meets every row of the specification with a quarter
-of the fast mode's current, at a GBW between 0.75 MHz and 1.2 MHz. The fast mode raises every bias current by
+of the fast mode's current, at a GBW between 0.77 MHz and 1.2 MHz. The fast mode raises every bias current by
 switching mirror fingers at their gates, so no switch sits in the signal path, and the GBW rises
-to between 3.3 MHz and 5.2 MHz. Cc is the same in both modes.
+to between 3.05 MHz and 4.7 MHz (CI run of commit 23c7eca). Cc is the same in both modes.
 
 bucor_ctrl (logic/bucor_ctrl.sv) synchronises burst_req to clk in two flip-flops. When the
 synchronised request rises it raises fast, holds ready low for FAST_CYCLES clocks and then raises
@@ -97,7 +110,7 @@ blocks from schematics with estimated wire loads.
 
 .. characteristics: written by tools/results.py, do not edit by hand
 
-Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
+Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 23c7eca.
 
 .. list-table::
    :header-rows: 1
@@ -111,177 +124,209 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - Source
      - Status
    * - Unity-gain tracking error, 0 to VDD triangle plus sine, input 0.1 V to VDD - 0.1 V, both modes, typical (main_tt)
-     - 0.749
-     - 3.44
-     - 3.44
+     - 0.724
+     - 3.42
+     - 3.42
      - ≤ 10
      - mV
      - extracted core
      - met
    * - Unity-gain tracking error, 0 to VDD triangle plus sine, input 0.1 V to VDD - 0.1 V, both modes (main)
-     - 0.681
-     - 3.44
-     - 3.96
+     - 0.662
+     - 3.42
+     - 3.94
      - ≤ 10
      - mV
      - extracted core
      - met
    * - Whole buffer driven by its mode controller in the run (RTL through d_cosim, fast through a kit standard cell): largest \|out - inp\| while ready is high, through bursts at three input levels (main_burst)
-     - 0.556
-     - 0.696
-     - 1.02
+     - 0.534
+     - 0.673
+     - 0.992
      - ≤ 2
      - mV
      - extracted core
      - met
    * - Input-stage gm variation, both inputs swept together from 0 to VDD, fast mode, against mid-supply (gm_var_fast)
-     - 0.00409
-     - 0.00483
-     - 0.01
+     - 0.00411
+     - 0.00508
+     - 0.279
      - ≤ 3
      - %
      - extracted core
      - met
    * - Unity-gain frequency of the buffer loop, 2 pF load, fast mode (gbw_fast)
-     - 3.29
-     - 4.33
-     - 5.19
+     - 3.05
+     - 3.97
+     - 4.72
      - ≥ 3
      - MHz
      - extracted core
      - met
    * - Unity-gain frequency of the buffer loop, 2 pF load, low-power mode (gbw_lp)
-     - 0.752
-     - 0.995
-     - 1.2
+     - 0.766
+     - 1.01
+     - 1.23
      - ≥ 0.6
      - MHz
      - extracted core
      - met
    * - Phase margin of the buffer loop, 2 pF load, fast mode (pm_fast)
-     - 62.6
-     - 65.7
-     - 68.9
+     - 57.9
+     - 61.4
+     - 64.9
      - ≥ 55
      - deg
      - extracted core
      - met
    * - Phase margin of the buffer loop, 2 pF load, low-power mode (pm_lp)
-     - 66.4
-     - 69.2
-     - 72.2
+     - 64.3
+     - 67.6
+     - 71.1
      - ≥ 55
      - deg
      - extracted core
      - met
    * - Open-loop DC gain, output 0.2 V to VDD - 0.2 V, fast mode (gain_fast)
-     - 70.1
-     - 85.1
-     - 90.8
+     - 70.2
+     - 85.2
+     - 90.9
      - ≥ 66
      - dB
      - extracted core
      - met
    * - Open-loop DC gain, output 0.2 V to VDD - 0.2 V, low-power mode (gain_lp)
-     - 69.1
-     - 79.9
-     - 82.9
+     - 69.2
+     - 80.1
+     - 83.1
      - ≥ 66
      - dB
      - extracted core
      - met
    * - Phase margin of the gm-control loop, fast mode (gmloop_pm_fast)
-     - 72.5
-     - 74
-     - 75.5
+     - 74.8
+     - 76.3
+     - 77.5
      - ≥ 55
      - deg
      - extracted core
      - met
    * - Phase margin of the gm-control loop, low-power mode (gmloop_pm_lp)
-     - 71.9
-     - 73.7
-     - 75.3
+     - 75.2
+     - 77.2
+     - 79.1
      - ≥ 55
      - deg
      - extracted core
      - met
    * - Unity-gain step from 0.1 V to 1.5 V, settling to 0.1 %, fast mode (settle_fast)
-     - 0.601
-     - 0.704
-     - 1.41
+     - 0.617
+     - 0.728
+     - 1.44
      - ≤ 2
      - us
      - extracted core
      - met
    * - Unity-gain step from 0.1 V to 1.5 V, settling to 0.1 %, low-power mode (settle_lp)
-     - 1.49
-     - 2.29
-     - 3
+     - 1.53
+     - 2.13
+     - 2.95
      - ≤ 10
      - us
      - extracted core
      - met
-   * - Input offset before trim, 3-sigma of 30 mismatch samples at five common-mode levels evenly from 0.1 V (level 0) to VDD - 0.1 V (level 1), both modes, every corner (offset)
-     - -15.1
-     - 17.4
-     - 18.5
+   * - Input offset before trim at 0.1 V (level 0), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l0)
+     - -18.7
+     - -18.4
+     - 17.7
+     - ≥ -20 and ≤ 20
+     - mV
+     - extracted core
+     - met
+   * - Input offset before trim at a quarter of the way from 0.1 V to VDD - 0.1 V (level 0.25), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l25)
+     - -17.9
+     - -17.7
+     - 17
+     - ≥ -20 and ≤ 20
+     - mV
+     - extracted core
+     - met
+   * - Input offset before trim at mid-way between 0.1 V and VDD - 0.1 V (level 0.5), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l50)
+     - -17.5
+     - -17.3
+     - 16.6
+     - ≥ -20 and ≤ 20
+     - mV
+     - extracted core
+     - met
+   * - Input offset before trim at three quarters of the way from 0.1 V to VDD - 0.1 V (level 0.75), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l75)
+     - -17.5
+     - -17.3
+     - 16.7
+     - ≥ -20 and ≤ 20
+     - mV
+     - extracted core
+     - met
+   * - Input offset before trim at VDD - 0.1 V (level 1), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l100)
+     - -18
+     - -17.7
+     - 17.2
      - ≥ -20 and ≤ 20
      - mV
      - extracted core
      - met
    * - Supply current, fast mode, typical, 1.8 V (idd_fast)
-     - 82.4
-     - 82.4
-     - 82.4
+     - 85.2
+     - 85.2
+     - 85.2
      - ≤ 120
      - uA
      - extracted core
      - met
    * - Supply current, low-power mode, typical, 1.8 V (idd_lp)
-     - 21.2
-     - 21.2
-     - 21.2
+     - 24
+     - 24
+     - 24
      - ≤ 25
      - uA
      - extracted core
      - met
    * - Replica and gm-control loop after a slow supply ramp, common-source error against the replica (startup_gmloop)
-     - 0.402
-     - 1.14
-     - 1.7
+     - 0.407
+     - 1.15
+     - 3.27
      - ≤ 10
      - mV
      - extracted core
      - met
    * - Buffer output after a slow supply ramp, error against the input (startup_out)
-     - 0.121
-     - 0.551
-     - 0.821
+     - 0.0359
+     - 0.538
+     - 0.803
      - ≤ 10
      - mV
      - extracted core
      - met
    * - Python model against the transistors, fast-mode GBW error (model_gbw)
-     - 0.00456
-     - 1.75
-     - 3.42
+     - 3.95
+     - 4.69
+     - 5.43
      - ≤ 10
      - %
      - model, extracted blocks
      - met
    * - THD of a 1.4 Vpp 1 kHz tone at 1.8 V, from the model (thd)
-     - -97.9
-     - -97.9
-     - -97.9
+     - -98.4
+     - -98.4
+     - -98.4
      - ≤ -60
      - dB
      - model, extracted blocks
      - met (stretch)
    * - Input-referred noise at 100 kHz, fast mode, from .noise (noise)
      - 171
-     - 186
-     - 222
+     - 185
+     - 219
      - ≤ 150
      - nV/rtHz
      - extracted core
@@ -327,103 +372,143 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - routed netlist
      - met
    * - Unity-gain step from 1.5 V back to 0.1 V, settling to 0.1 %, fast mode (settle_fall_fast)
-     - 0.837
-     - 1.05
-     - 1.47
+     - 0.799
+     - 1.03
+     - 1.43
      - ≤ 2
      - us
      - extracted core
      - met
    * - Unity-gain step from 1.5 V back to 0.1 V, settling to 0.1 %, low-power mode (settle_fall_lp)
-     - 1.93
-     - 2.79
-     - 3.56
+     - 2.02
+     - 2.81
+     - 3.66
      - ≤ 10
      - us
      - extracted core
      - met
-   * - Rising step under mismatch, 30 samples with 300 us records, settling to 0.1 % of the operating point, fast mode (settle_mc_fast)
-     - 0.595
-     - 127
-     - 127
+   * - Rising step from 0.1 V to 1.5 V under mismatch with the codes of the trim search held, settling to 0.1 % of the output after 500 us at 1.5 V, every one of 30 samples, fast mode (settle_mc_fast)
+     - 0.309
+     - 1.06
+     - 1.95
      - ≤ 2
      - us
      - extracted core
-     - pending
-   * - Rising step under mismatch, 30 samples with 300 us records, settling to 0.1 % of the operating point, low-power mode (settle_mc_lp)
-     - 1.77
-     - 125
-     - 125
+     - met
+   * - Rising step from 0.1 V to 1.5 V under mismatch with the codes of the trim search held, settling to 0.1 % of the output after 500 us at 1.5 V, every one of 30 samples, low-power mode (settle_mc_lp)
+     - 1.25
+     - 2.72
+     - 3.33
      - ≤ 10
      - us
      - extracted core
-     - pending
+     - met
    * - Settling after fast is raised, out within 0.1 % of VDD and vcs within 10 mV of vcs_ref, worst of three input levels (mode_to_fast)
-     - 0.579
-     - 0.644
-     - 0.773
+     - 0.566
+     - 0.622
+     - 0.74
      - ≤ 2
      - us
      - extracted core
      - met (stretch)
    * - Settling after fast is dropped, out within 0.1 % of VDD and vcs within 10 mV of vcs_ref, worst of three input levels (mode_to_lp)
-     - 1.22
-     - 1.42
-     - 1.82
+     - 1.2
+     - 1.39
+     - 1.78
      - ≤ 10
      - us
      - extracted core
      - met (stretch)
+   * - Largest \|out - inp\| over the five offset levels with the codes of the trim search held, every one of 30 mismatch samples, both modes (offset_trimmed)
+     - 0.0206
+     - 0.636
+     - 0.96
+     - ≤ 2
+     - mV
+     - extracted core
+     - met
+   * - No code of the trim search at either end of its range, every one of 30 mismatch samples, both modes (trim_codes_inside)
+     - 12
+     - 13
+     - 15
+     - ≥ 1
+     - 
+     - extracted core
+     - met
+   * - Ratio trim swept through its 64 codes: every step between half and one and a half of the endpoint step, so the word is monotonic (trim_ratio_steps)
+     - 0.0843
+     - 0.0843
+     - 0.0843
+     - ≤ 0.5
+     - 
+     - extracted core
+     - met
+   * - Capacitor trim swept through its 32 codes: every step between half and one and a half of the endpoint step, so the word is monotonic (trim_cap_steps)
+     - 0.0592
+     - 0.0592
+     - 0.0592
+     - ≤ 0.5
+     - 
+     - extracted core
+     - met
+   * - Offset word of each mode swept through its 128 codes: every step between half and one and a half of the endpoint step, so the word is monotonic (trim_offset_steps)
+     - 0.0651
+     - 0.0652
+     - 0.0652
+     - ≤ 0.5
+     - 
+     - extracted core
+     - met
    * - Local loops of Cc and the class-AB control: least damping ratio of the poles in the closed-loop impedance at out, dp, ns1, pg and ng, input at 0.2 V, VDD/2 and VDD - 0.2 V, lowest stated bias current, fast mode (local_damping_fast)
-     - 0.22
-     - 0.235
-     - 0.321
+     - 0.225
+     - 0.239
+     - 0.325
      - ≥ 0.4
      - 
      - extracted core
      - pending
    * - Local loops of Cc and the class-AB control: least damping ratio of the poles in the closed-loop impedance at out, dp, ns1, pg and ng, input at 0.2 V, VDD/2 and VDD - 0.2 V, lowest stated bias current, low-power mode (local_damping_lp)
-     - 0.159
      - 0.163
-     - 0.168
+     - 0.167
+     - 0.172
      - ≥ 0.4
      - 
      - extracted core
      - pending
    * - Local loops of Cc and the class-AB control: least damping ratio at out, dp, ns1, pg and ng, three input levels, lowest stated bias current, fast mode, at least 0.1 so that no pole pair is near the right half-plane (local_stable_fast)
-     - 0.22
-     - 0.235
-     - 0.321
+     - 0.225
+     - 0.239
+     - 0.325
      - ≥ 0.1
      - 
      - extracted core
      - met
    * - Local loops of Cc and the class-AB control: least damping ratio at out, dp, ns1, pg and ng, three input levels, lowest stated bias current, low-power mode, at least 0.1 so that no pole pair is near the right half-plane (local_stable_lp)
-     - 0.159
      - 0.163
-     - 0.168
+     - 0.167
+     - 0.172
      - ≥ 0.1
      - 
      - extracted core
      - met
    * - PSRR from vdd at 1 kHz, fast mode
-     - 70.6
-     - 71.2
-     - 72.5
+     - 73.9
+     - 74.3
+     - 75.8
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - PSRR from vdd at 1 kHz, low power mode
-     - 68.6
-     - 74.4
-     - 79.1
+     - 67.4
+     - 72.1
+     - 74.6
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - PSRR from vdd at 100 kHz, fast mode
-     - 36.5
+     - 36.6
      - 38.8
      - 40.3
      - 
@@ -439,24 +524,24 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit b22bfe9.
      - extracted core, make datasheet
      - no limit
    * - PSRR from vdd at 1 MHz, fast mode
-     - 17.3
-     - 19.7
-     - 21.5
+     - 16.8
+     - 19.3
+     - 21.1
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - PSRR from vdd at 1 MHz, low power mode
-     - 6
-     - 7.49
-     - 8.72
+     - 5.84
+     - 7.35
+     - 8.63
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - Input resistance, 0.1 V to VDD - 0.1 V
-     - 34
-     - 40.1
+     - 21.1
+     - 40
      - 46.1
      - 
      - MΩ
@@ -472,7 +557,9 @@ The dividers tie inp to vfb through their resistor chains, so the input is resis
 input resistance in the table is the slope of the input current between 0.1 V and VDD − 0.1 V.
 The input current is zero where vin equals the level of vfb that the loop sets, near 0.42·VDD,
 so a source resistance Rs adds an error of Rs·(vin − 0.42·VDD)/Rin. With Rin = 40 MΩ and
-Rs = 10 kΩ (tt, ``make datasheet``) this is 0.26 mV at either rail at 1.8 V.
+Rs = 10 kΩ (tt, ``make datasheet``) this is 0.26 mV at either rail at 1.8 V. At ff_hot the switches
+of the capacitor trim that are off leak between inp and vfb, which lowers the input resistance to
+21 MΩ and doubles that error.
 
 Load capacitance
 ----------------
@@ -491,16 +578,124 @@ VDD/2 (``make datasheet``). In low-power mode two supply paths cancel near 1.3 k
 lifts the 1 kHz figure a few dB above the 69 dB that the mode gives at 100 Hz. Above the GBW of
 each mode the rejection falls to a few dB.
 
-Step under mismatch
--------------------
+Trim
+----
 
-The two dividers settle with one time constant of about 64 µs. At DC the resistors set their
-ratios and at high frequency the capacitors do, so any difference between the resistor ratios of
-the two dividers leaves a small error that decays with that time constant after a step. Under
-mismatch the resistor ratios differ by about 0.17 % sigma (the kit's res_xhigh_po mismatch
-coefficient for these strips), and a step settles to 0.1 % within the
-figure of rows settle_mc_fast and settle_mc_lp in the table above, while the nominal part settles
-within 2 µs in fast mode. A trim of the divider ratio is the planned fix.
+Three static words take a die to the nominal part: the ratio trim (6 bits) moves the resistor
+ratio of the inp divider, the capacitor trim (5 bits) moves 0.5 fF steps of capacitance between
+the input and vfb sides of the inp floating gate, and one offset word for each mode (7 bits each)
+sets a current from ibias through a strip between each follower and its pair gate. The code at
+mid-range (32, 16 and 64) is the untrimmed part, and the characteristics above are measured there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - Step at tt
+     - Range
+   * - ratio5 … ratio0
+     - 0.49 mV/V of output slope
+     - ±16 mV/V
+   * - cap4 … cap0
+     - 0.036 % of the capacitive ratio, about 0.7 mV of tail 10 µs after a 1.4 V step
+     - ±0.55 %
+   * - offset_fast6 … offset_fast0, offset_lp6 … offset_lp0
+     - 0.42 mV at the input
+     - ±27 mV
+
+The codes are found at 27 °C and 1.8 V: the ratio code from the output error at 0.1 V and 1.7 V,
+the capacitor code from the output 10 µs after a 0.1 V to 1.5 V step against its settled value,
+and the offset word of each mode from the error at 0.9 V in that mode, with one check. They then
+hold at every supply and temperature. The README gives the procedure and the error budget
+(1.81 mV against the trimmed limit of 2 mV).
+
+.. trim: written by tools/results.py, do not edit by hand
+
+Worst over 30 samples and the five levels at each corner and mode. Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 23c7eca.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Before trim, 3σ (mV)
+     - Codes held, worst (mV)
+     - Sample
+     - Step under mismatch, worst (µs)
+     - Sample
+   * - tt
+     - fast
+     - -18.4
+     - 0.53
+     - 25
+     - 1.06
+     - 22
+   * - tt
+     - low power
+     - -16.9
+     - 0.64
+     - 16
+     - 2.72
+     - 22
+   * - ss_cold
+     - fast
+     - -18.4
+     - 0.96
+     - 6
+     - 1.95
+     - 12
+   * - ss_cold
+     - low power
+     - -16.9
+     - 0.91
+     - 16
+     - 3.33
+     - 22
+   * - ss_hot
+     - fast
+     - -18.1
+     - 0.65
+     - 24
+     - 1.43
+     - 24
+   * - ss_hot
+     - low power
+     - -17.0
+     - 0.61
+     - 25
+     - 3.26
+     - 24
+   * - ff_cold
+     - fast
+     - -18.7
+     - 0.43
+     - 2
+     - 0.76
+     - 10
+   * - ff_cold
+     - low power
+     - -17.0
+     - 0.50
+     - 2
+     - 2.08
+     - 11
+   * - ff_hot
+     - fast
+     - -18.3
+     - 0.41
+     - 8
+     - 0.76
+     - 23
+   * - ff_hot
+     - low power
+     - -16.9
+     - 0.53
+     - 30
+     - 1.62
+     - 16
+
+.. end of trim
+
 
 Curves
 ------
@@ -511,6 +706,8 @@ The curves are drawn by ``make plots`` (tools/plots.py). Each names the run that
 .. image:: plots/loop_tt.png
 .. image:: plots/step_tt.png
 .. image:: plots/offset_hist.png
+.. image:: plots/offset_code.png
+.. image:: plots/step_trimmed.png
 .. image:: plots/noise.png
 .. image:: plots/thd_model.png
 .. image:: plots/pm_vs_load.png
@@ -529,17 +726,17 @@ and bucor_bias are not drawn yet.
      - Size (µm)
      - Area (µm²)
    * - bucor_lshift
-     - 189.84 × 198.46
-     - 37,676
+     - 334.44 × 200.06
+     - 66,908
    * - bucor_pair
-     - 160.98 × 26.56
-     - 4,276
+     - 160.98 × 142.86
+     - 22,997
    * - bucor_fbota
      - 50.73 × 62.68
      - 3,179
 
-The three cells take 45,131 µm² (sizes as printed by ``make layout``). The dividers' MIM units and
-resistor strips take most of it.
+The three cells take 93,084 µm² (sizes as printed by ``make layout``). The dividers' MIM units and
+resistor strips take most of it, and the trims about half as much again.
 
 .. image:: plots/bucor_lshift.png
 .. image:: plots/bucor_pair.png

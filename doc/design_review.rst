@@ -163,7 +163,7 @@ covers it. Figures in the last column of cases
        and vfb sides of the inp floating gate by its bottom plates, in 0.5 fF
        steps over about ±8 fF, and its code comes from the output 10 us after
        a 0.1 V to 1.5 V step against its value 400 us later.
-     - settle_mc_fast and settle_mc_lp, every sample with the codes held, CI_STEP.
+     - settle_mc_fast 1.95 us (ss_cold, sample 12) and settle_mc_lp 3.33 us (ss_cold, sample 22), 150 runs each with the codes held, extracted core (CI run on commit 23c7eca).
    * - 17
      - One offset word cannot serve both modes: the systematic offset and the
        weight of a correction behind the dividers move with the inversion
@@ -171,7 +171,7 @@ covers it. Figures in the last column of cases
      - high
      - One offset word for each mode, selected by fast inside bucor_pair, both
        found in the same test, each in its own mode.
-     - offset_trimmed in both modes at every corner, CI_TRIM.
+     - offset_trimmed in both modes at every corner: 0.96 mV worst (ss_cold, fast, sample 6), 300 runs, extracted core (CI run on commit 23c7eca).
    * - 18
      - A correction that is a current against gm1 grows with UT, so a code
        found at 27 C drifts by about a quarter at 100 C.
@@ -181,7 +181,7 @@ covers it. Figures in the last column of cases
        at the input. Codes found at 27 C were held at 0 C and 100 C on the
        schematic before the layout was drawn (failure notes, offset correction
        held over temperature and supply).
-     - offset_trimmed at ss_cold, ss_hot, ff_cold and ff_hot, CI_TRIM.
+     - offset_trimmed: 0.96 mV at ss_cold, 0.65 mV at ss_hot, 0.50 mV at ff_cold and 0.53 mV at ff_hot, worst of both modes, extracted core (CI run on commit 23c7eca).
    * - 19
      - A trim search of its own in each of the 300 offset runs, by operating
        points, would double the CPU time past what a 2-core machine allows.
@@ -190,21 +190,20 @@ covers it. Figures in the last column of cases
        finds the codes at 27 C and 1.8 V from measured errors with no
        bisection, and measures the trimmed levels and the step, all in dwells
        of two transients. The step bench keeps only the nominal rows.
-     - CI time and summed run time of the clean-clone run, CI_TIME.
+     - The clean-clone CI run of commit 23c7eca: 1,738 s on 8 cores and 11,469 core-seconds, the offset bench 4,345 of them.
    * - 20
      - Quantisation sized from the offset alone lets the ratio code leave half
        of the step band on a 1.4 V step.
      - medium
      - Ratio step 0.49 mV/V (0.033 % in the divider ratio), offset step
        0.42 mV, and a written budget of 1.81 mV in the README.
-     - trim_ratio_steps, trim_cap_steps and trim_offset_steps at tt, and
-       offset_trimmed, CI_TRIM.
+     - trim_ratio_steps 0.084, trim_cap_steps 0.059 and trim_offset_steps 0.065 at tt against 0.5, and offset_trimmed, extracted core (CI run on commit 23c7eca).
    * - 21
      - ``make bench BENCH=track CORNER=tt`` on a fresh clone stopped because
        the drawn cells' GDS and the controller's build were not there.
      - medium
      - The bench target builds the layout and the controller first.
-     - The README's two commands run on a fresh clone with an empty HOME, FRESH_RUN.
+     - ``make setup && make bench BENCH=track CORNER=tt`` on a fresh clone of commit 099de0a with an empty HOME: 38 s, main_tt met; ``bash .ci/run`` on a clean clone of commit 23c7eca: exit 0.
    * - 22
      - The README called the model's THD a lower bound because the model
        leaves out the dividers' voltage coefficients, with no transistor run

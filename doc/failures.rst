@@ -407,6 +407,59 @@ costly to evaluate. Fix: ``make netlists`` extracts each drawn cell with
 MOSFETs into one device with ``mult=N m=N`` (the kit scales the mismatch of a
 device by 1/sqrt(mult)), joins the bars of each 2.85 um trim strip and drops
 dummies whose terminals are all on one net. signoff/bucor.toml simulates those
-netlists through its ``extracted`` keys, and signoff matches them against the
-schematics. The MOSFETs fell to 212, and one transient operating point of the
+netlists through its ``extracted`` keys, while each cell's own configuration
+still checks DRC and LVS of the drawn layout. The MOSFETs fell to 212, and one transient operating point of the
 buffer went from 5.8 s to 4.3 s with 45 nV of difference at the output.
+
+Model GBW 13.7 % off at ff_cold
+-------------------------------
+
+The CI run of commit 822acac gave model_gbw 8.3 % to 13.7 % against 10 % (4 of
+5 corners outside), where the drawn core before the trims gave at most 3.4 %.
+The strip of the offset trim and its bypass MIM form a doublet near 2.8 MHz,
+and above it the pair gate follows its follower through the MIM, divided by the
+gate and wiring capacitance of g1 (about 0.32 pF against 3.25 pF). The model
+took gm at 10 kHz, below the doublet. Fix: the gm block sweeps the input stage
+to 30 MHz at mid-supply, and the model's loop gain carries that measured
+response. model_gbw at ff_cold became 5.4 % (``signoff sim signoff/bucor.toml
+model --corner ff_cold``, commit eba6f53's netlists before the further
+simplification of the extraction).
+
+Offset before trim at the edge of its limit
+-------------------------------------------
+
+The offset rows are 3-sigma estimates from 30 samples, whose draws follow the
+order of the devices in the netlist. With the same layout, the CI run of
+commit 822acac (parallel devices merged) gave offset_l100 -22.9 mV and
+offset_l75 -20.3 mV at ff_cold in fast mode, and the run of the netlists of
+commit eba6f53 (series trim strips joined as well) gave -18.0 mV and -17.5 mV,
+with every level within 18.8 mV at every corner (``signoff sim
+signoff/bucor.toml offset``, 300 runs). The trims add under 0.5 mV of sigma at
+the input by our estimate (mid-range current units and strips), so the spread
+is that of the untrimmed core: about 6.5 mV of sigma at level 1 against the
+6.7 mV that 20 mV allows, with a 30-sample estimate that moves by about 13 %.
+The rows are met in the runs named in the README, but with little margin; a
+larger follower or follower current source would give the margin.
+
+A step under mismatch at 10.4 us in low power
+---------------------------------------------
+
+In the same CI run of commit 822acac, sample 30 at ss_cold in low-power mode
+settled in 10.38 us against 10 us, with every other of the 150 low-power runs
+under 3.4 us. Its capacitor code (17) was found from a tail of -0.36 mV, about
+half a step, so the code sits at a quantisation edge, and a tail near the 1.4 mV
+band remained after the step in low power at 0 C. With the netlists of commit
+eba6f53 the worst of the 150 runs was 3.33 us.
+
+Input resistance halved at ff_hot
+---------------------------------
+
+``make datasheet`` on the drawn trims (2026-12-25, netlists of commit 099de0a)
+gave an input resistance of 21 MOhm at ff_hot in both modes, where tt gives 40
+MOhm and the other corners 34 to 46 MOhm. The bank units of the capacitor trim
+sit on inp or on vfb through minimum transmission gates, and at 100 C on the
+fast process the gates that are off leak between inp and vfb through the bank's
+bottom-plate nodes, in parallel with the divider. The leakage bypasses the
+floating gates, so it moves no DC ratio, and only the error against a source
+resistance grows: 0.5 mV at either rail for 10 kOhm. Not fixed yet; longer
+switches or a bottom plate parked on vfb through one switch alone would cut it.

@@ -41,7 +41,9 @@ Sections III and IV.
 The input is resistive at DC: 60 MΩ to vfb, which is the same as 40 MΩ to 0.42·VDD, so the input
 current is at most 26 nA at 1.8 V. A source resistance Rs adds an error of Rs·(vin − 0.42·VDD)/40 MΩ,
 0.26 mV at either rail for 10 kΩ. The slope of the input current between 0.1 V and VDD − 0.1 V gives
-40.1 MΩ at tt and 34 MΩ to 46 MΩ over the corners (`make datasheet` of 2026-12-25, extracted core).
+40.0 MΩ at tt and 34 MΩ to 46 MΩ at the other corners but ff_hot, where leakage of the capacitor
+trim's switches between inp and vfb lowers it to 21 MΩ (`make datasheet` of 2026-12-25 on commit
+099de0a, extracted core).
 
 The rows are judged at 1 µA of ibias. Every locked row of the loop, gmloop, step and track benches
 also holds at 0.95 µA and at 1.2 µA at all five corners (schematic netlists, runs of
@@ -57,9 +59,9 @@ vfb_ls, and as bucor, with both on one net.
 
 | Cell | Holds |
 |---|---|
-| bucor_bias | ibias mirror, mode fingers switched at their gates, mode inverter |
-| bucor_lshift | two pfet_01v8_lvt followers (200/2) and the replica follower (50/2) in one array, dividers of 0.75 pF MIM units and 10 MΩ res_xhigh_po strips |
-| bucor_pair | nfet_01v8 pair (25/2) and replica device (12.5/2), tail 12 µA or 2.4 µA, replica tail at a quarter, vref divider |
+| bucor_bias | ibias mirror, mode fingers switched at their gates, mode inverter, 0.5 µA for the offset trim in both modes |
+| bucor_lshift | two pfet_01v8_lvt followers (200/2) and the replica follower (50/2) in one array, dividers of 0.75 pF MIM units and 10 MΩ res_xhigh_po strips, ratio and capacitor trims |
+| bucor_pair | nfet_01v8 pair (25/2) and replica device (12.5/2), tail 12 µA or 2.4 µA, replica tail at a quarter, vref divider, offset trim with its word select |
 | bucor_fbota | three-mirror OTA with lvt PMOS inputs, low-voltage cascoded mirrors and a 3 pF load on vfb |
 | bucor_fc | folded cascode into a cascoded NMOS mirror, 2 × 0.65 pF Cc into the cascode sources |
 | bucor_out | lvt output devices, floating class-AB pair and its two translinear stacks |
@@ -121,7 +123,35 @@ this budget:
 | dwell settling | 0.1 mV | 300 µs dwells, four divider time constants at ss_cold |
 | total | 1.81 mV | |
 
-TRIM_RESULTS
+### Trimmed part
+
+The offset bench measures every mismatch sample untrimmed at the corner, runs the search at 27 °C
+and 1.8 V on that sample, and measures it again with the codes held at the corner, together with
+the spec's step. The table gives the worst of each over the 30 samples. The rows offset_trimmed,
+settle_mc_fast, settle_mc_lp and trim_codes_inside judge these figures.
+
+<!-- trim: written by tools/results.py, do not edit by hand -->
+
+Worst over 30 samples and the five levels at each corner and mode. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit 23c7eca.
+
+| Corner | Mode | Before trim, 3σ (mV) | Codes held, worst (mV) | Sample | Step under mismatch, worst (µs) | Sample |
+|---|---|---|---|---|---|---|
+| tt | fast | -18.4 | 0.53 | 25 | 1.06 | 22 |
+| tt | low power | -16.9 | 0.64 | 16 | 2.72 | 22 |
+| ss_cold | fast | -18.4 | 0.96 | 6 | 1.95 | 12 |
+| ss_cold | low power | -16.9 | 0.91 | 16 | 3.33 | 22 |
+| ss_hot | fast | -18.1 | 0.65 | 24 | 1.43 | 24 |
+| ss_hot | low power | -17.0 | 0.61 | 25 | 3.26 | 24 |
+| ff_cold | fast | -18.7 | 0.43 | 2 | 0.76 | 10 |
+| ff_cold | low power | -17.0 | 0.50 | 2 | 2.08 | 11 |
+| ff_hot | fast | -18.3 | 0.41 | 8 | 0.76 | 23 |
+| ff_hot | low power | -16.9 | 0.53 | 30 | 1.62 | 16 |
+
+<!-- end of trim -->
+
+![offset against code](doc/plots/offset_code.png)
+![offset before and after trim](doc/plots/offset_hist.png)
+![step under mismatch with the codes held](doc/plots/step_trimmed.png)
 
 ## Layout
 
@@ -134,17 +164,20 @@ bucor_fc, bucor_out and bucor_bias stay schematics with estimated wire loads.
 
 | Cell | Size (µm) | Area (µm²) | Matching |
 |---|---|---|---|
-| bucor_lshift | 189.84 × 198.46 | 37,676 | MIM units in two rows of eight, every group common-centroid with dummies; 14 serpentine strips, one a 10 MΩ strip, both dividers interleaved with dummies; followers and replica follower as P N R N P |
-| bucor_pair | 160.98 × 26.56 | 4,276 | pair and replica device as D M1 M2 R M2 M1 D in a ring of substrate taps; tail and replica-tail units interleaved on one centroid |
+| bucor_lshift | 334.44 × 200.06 | 66,908 | MIM units in two rows of eight, every group common-centroid with dummies; 14 serpentine strips, one a 10 MΩ strip, both dividers interleaved with dummies; followers and replica follower as P N R N P; the two trim columns drawn as mirror images on either side of the MIM array |
+| bucor_pair | 160.98 × 142.86 | 22,997 | pair and replica device as D M1 M2 R M2 M1 D in a ring of substrate taps; tail and replica-tail units interleaved on one centroid; offset trim strips and bypass MIMs mirrored about the pair axis, current units in rows of sixteen with dummies, each weight of both sides in one pair of rows |
 | bucor_fbota | 50.73 × 62.68 | 3,179 | input pair as D AABBBBAA D; mirror rows of equal fingers |
 
-The core takes 45,131 µm² in all (sizes as printed by `make layout`). The two floating gates
-carry 315.8 fF and 314.9 fF of extracted wiring capacitance. What matters for the step is that
+The core takes 93,084 µm² in all (sizes as printed by `make layout`). The two floating gates
+carry 321.41 fF and 321.37 fF of extracted wiring capacitance (the sum of the capacitors on each
+gate in the netlist of `signoff extract signoff/bucor_lshift.toml bucor_lshift`). What matters for the step is that
 the two dividers keep equal capacitive ratios, because at DC the resistors set both ratios exactly
 and any capacitive difference settles with the 64 µs divider time constant. The wiring of the two
 floating gates and of the strip junctions is therefore shielded and balanced net by net, which
 leaves 4·10⁻⁵ of the input on fgp − fgn at 20 kHz (a simulation of the extracted cell alone with
-both inputs driven and vfb at minus half of them).
+both inputs driven and vfb at minus half of them, run before the trims were drawn). The two trim
+columns are mirror images, and with the codes held a step under mismatch settles within the rows
+settle_mc_fast and settle_mc_lp.
 
 ![bucor_lshift](doc/plots/bucor_lshift.png)
 ![bucor_pair](doc/plots/bucor_pair.png)
@@ -154,55 +187,64 @@ both inputs driven and vfb at minus half of them).
 
 <!-- results: written by tools/results.py, do not edit by hand -->
 
-Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit b22bfe9. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
+Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit 23c7eca. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| main_tt | mV | ≤ 10 | 3.44 |  |  |  |  | extracted core | met |
-| main | mV | ≤ 10 | 3.44 | 3.34 | 3.96 | 3.27 | 3.91 | extracted core | met |
-| main_burst | mV | ≤ 2 | 0.696 | 0.556 | 0.71 | 0.844 | 1.02 | extracted core | met |
-| gm_var_fast | % | ≤ 3 | 0.00483 | 0.00409 | 0.00794 | 0.00749 | 0.01 | extracted core | met |
-| gbw_fast | MHz | ≥ 3 | 4.33 | 4.08 | 3.29 | 5.19 | 4.16 | extracted core | met |
-| gbw_lp | MHz | ≥ 0.6 | 0.995 | 0.908 | 0.752 | 1.2 | 0.977 | extracted core | met |
-| pm_fast | deg | ≥ 55 | 65.7 | 67.3 | 68.9 | 62.6 | 63.7 | extracted core | met |
-| pm_lp | deg | ≥ 55 | 69.2 | 70.8 | 72.2 | 66.4 | 67.9 | extracted core | met |
-| gain_fast | dB | ≥ 66 | 85.1 | 90.8 | 81.9 | 83.2 | 70.1 | extracted core | met |
-| gain_lp | dB | ≥ 66 | 79.9 | 82.9 | 79.7 | 77.4 | 69.1 | extracted core | met |
-| gmloop_pm_fast | deg | ≥ 55 | 74 | 75.5 | 74.8 | 72.5 | 72.7 | extracted core | met |
-| gmloop_pm_lp | deg | ≥ 55 | 73.7 | 75.3 | 74.4 | 72.3 | 71.9 | extracted core | met |
-| settle_fast | us | ≤ 2 | 0.704 | 1.41 | 0.849 | 0.601 | 0.605 | extracted core | met |
-| settle_lp | us | ≤ 10 | 2.29 | 3 | 2.97 | 1.5 | 1.49 | extracted core | met |
-| offset | mV | ≥ -20 and ≤ 20 | 17.4 | 16.9 | 16.7 | 18.5 | 18.3 | extracted core | met |
-| idd_fast | uA | ≤ 120 | 82.4 |  |  |  |  | extracted core | met |
-| idd_lp | uA | ≤ 25 | 21.2 |  |  |  |  | extracted core | met |
-| startup_gmloop | mV | ≤ 10 | 1.14 | 0.862 | 1 | 1.41 | 1.7 | extracted core | met |
-| startup_out | mV | ≤ 10 | 0.551 | 0.774 | 0.732 | 0.763 | 0.821 | extracted core | met |
-| model_gbw | % | ≤ 10 | 1.75 | 0.647 | 0.00456 | 3.42 | 2.06 | model, extracted blocks | met |
-| thd | dB | ≤ -60 | -97.9 |  |  |  |  | model, extracted blocks | met (stretch) |
-| noise | nV/rtHz | ≤ 150 | 186 | 171 | 213 | 180 | 222 | extracted core | missed (stretch) |
+| main_tt | mV | ≤ 10 | 3.42 |  |  |  |  | extracted core | met |
+| main | mV | ≤ 10 | 3.42 | 3.32 | 3.94 | 3.24 | 3.88 | extracted core | met |
+| main_burst | mV | ≤ 2 | 0.673 | 0.534 | 0.68 | 0.82 | 0.992 | extracted core | met |
+| gm_var_fast | % | ≤ 3 | 0.00508 | 0.00484 | 0.00411 | 0.00872 | 0.279 | extracted core | met |
+| gbw_fast | MHz | ≥ 3 | 3.97 | 3.74 | 3.05 | 4.72 | 3.83 | extracted core | met |
+| gbw_lp | MHz | ≥ 0.6 | 1.01 | 0.921 | 0.766 | 1.23 | 1 | extracted core | met |
+| pm_fast | deg | ≥ 55 | 61.4 | 63.4 | 64.9 | 57.9 | 58.8 | extracted core | met |
+| pm_lp | deg | ≥ 55 | 67.6 | 69.3 | 71.1 | 64.3 | 66.2 | extracted core | met |
+| gain_fast | dB | ≥ 66 | 85.2 | 90.9 | 82.1 | 83.3 | 70.2 | extracted core | met |
+| gain_lp | dB | ≥ 66 | 80.1 | 83.1 | 79.9 | 77.7 | 69.2 | extracted core | met |
+| gmloop_pm_fast | deg | ≥ 55 | 76.3 | 77.5 | 77.5 | 74.8 | 75.3 | extracted core | met |
+| gmloop_pm_lp | deg | ≥ 55 | 77.2 | 79.1 | 78.3 | 75.6 | 75.2 | extracted core | met |
+| settle_fast | us | ≤ 2 | 0.728 | 1.44 | 0.843 | 0.619 | 0.617 | extracted core | met |
+| settle_lp | us | ≤ 10 | 2.13 | 2.95 | 2.88 | 1.53 | 1.54 | extracted core | met |
+| offset_l0 | mV | ≥ -20 and ≤ 20 | -18.4 | -18.4 | -18.1 | -18.7 | -18.3 | extracted core | met |
+| offset_l25 | mV | ≥ -20 and ≤ 20 | -17.7 | -17.8 | -17.5 | -17.9 | -17.5 | extracted core | met |
+| offset_l50 | mV | ≥ -20 and ≤ 20 | -17.3 | -17.5 | -17.2 | -17.5 | -17.1 | extracted core | met |
+| offset_l75 | mV | ≥ -20 and ≤ 20 | -17.3 | -17.4 | -17.2 | -17.5 | -17.1 | extracted core | met |
+| offset_l100 | mV | ≥ -20 and ≤ 20 | -17.7 | -17.7 | -17.5 | -18 | -17.7 | extracted core | met |
+| idd_fast | uA | ≤ 120 | 85.2 |  |  |  |  | extracted core | met |
+| idd_lp | uA | ≤ 25 | 24 |  |  |  |  | extracted core | met |
+| startup_gmloop | mV | ≤ 10 | 1.15 | 0.867 | 1.02 | 1.42 | 3.27 | extracted core | met |
+| startup_out | mV | ≤ 10 | 0.538 | 0.396 | 0.373 | 0.746 | 0.803 | extracted core | met |
+| model_gbw | % | ≤ 10 | 4.69 | 4.22 | 3.95 | 5.39 | 5.43 | model, extracted blocks | met |
+| thd | dB | ≤ -60 | -98.4 |  |  |  |  | model, extracted blocks | met (stretch) |
+| noise | nV/rtHz | ≤ 150 | 185 | 171 | 212 | 178 | 219 | extracted core | missed (stretch) |
 | logic_bench |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
 | logic_reset |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations |  | ≤ 0 | 0 |  |  |  |  | routed netlist | met |
 | flow_setup | ns | ≥ 0 | 37.8 |  |  |  |  | routed netlist | met |
 | flow_hold | ns | ≥ 0 | 0.169 |  |  |  |  | routed netlist | met |
-| settle_fall_fast | us | ≤ 2 | 1.05 | 1.23 | 1.47 | 0.837 | 1.07 | extracted core | met |
-| settle_fall_lp | us | ≤ 10 | 2.79 | 3.54 | 3.56 | 2.13 | 1.93 | extracted core | met |
-| settle_mc_fast | us | ≤ 2 | 127 |  |  |  |  | extracted core | out of reach |
-| settle_mc_lp | us | ≤ 10 | 125 |  |  |  |  | extracted core | out of reach |
-| mode_to_fast | us | ≤ 2 | 0.644 | 0.642 | 0.773 | 0.579 | 0.706 | extracted core | met (stretch) |
-| mode_to_lp | us | ≤ 10 | 1.42 | 1.44 | 1.82 | 1.22 | 1.59 | extracted core | met (stretch) |
-| local_damping_fast |  | ≥ 0.4 | 0.235 | 0.22 | 0.23 | 0.25 | 0.321 | extracted core | pending |
-| local_damping_lp |  | ≥ 0.4 | 0.163 | 0.168 | 0.166 | 0.159 | 0.166 | extracted core | pending |
-| local_stable_fast |  | ≥ 0.1 | 0.235 | 0.22 | 0.23 | 0.25 | 0.321 | extracted core | met |
-| local_stable_lp |  | ≥ 0.1 | 0.163 | 0.168 | 0.166 | 0.159 | 0.166 | extracted core | met |
+| settle_fall_fast | us | ≤ 2 | 1.03 | 1.26 | 1.43 | 0.799 | 0.982 | extracted core | met |
+| settle_fall_lp | us | ≤ 10 | 2.81 | 3.66 | 3.6 | 2.11 | 2.02 | extracted core | met |
+| settle_mc_fast | us | ≤ 2 | 1.06 | 1.95 | 1.43 | 0.761 | 0.764 | extracted core | met |
+| settle_mc_lp | us | ≤ 10 | 2.72 | 3.33 | 3.26 | 2.08 | 1.62 | extracted core | met |
+| mode_to_fast | us | ≤ 2 | 0.622 | 0.609 | 0.74 | 0.566 | 0.692 | extracted core | met (stretch) |
+| mode_to_lp | us | ≤ 10 | 1.39 | 1.41 | 1.78 | 1.2 | 1.56 | extracted core | met (stretch) |
+| offset_trimmed | mV | ≤ 2 | 0.636 | 0.96 | 0.645 | 0.503 | 0.533 | extracted core | met |
+| trim_codes_inside |  | ≥ 1 | 13 | 13 | 13 | 13 | 12 | extracted core | met |
+| trim_ratio_steps |  | ≤ 0.5 | 0.0843 |  |  |  |  | extracted core | met |
+| trim_cap_steps |  | ≤ 0.5 | 0.0592 |  |  |  |  | extracted core | met |
+| trim_offset_steps |  | ≤ 0.5 | 0.0652 |  |  |  |  | extracted core | met |
+| local_damping_fast |  | ≥ 0.4 | 0.239 | 0.225 | 0.234 | 0.254 | 0.325 | extracted core | pending |
+| local_damping_lp |  | ≥ 0.4 | 0.167 | 0.172 | 0.168 | 0.163 | 0.171 | extracted core | pending |
+| local_stable_fast |  | ≥ 0.1 | 0.239 | 0.225 | 0.234 | 0.254 | 0.325 | extracted core | met |
+| local_stable_lp |  | ≥ 0.1 | 0.167 | 0.172 | 0.168 | 0.163 | 0.171 | extracted core | met |
 
 Own row of each drawn cell, from the last `signoff run` of its own configuration on the extracted layout (corners tt, ss_cold and ff_hot of that configuration).
 
 | Cell | Row | Unit | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | bucor_fbota | ota_gain | dB | ≥ 60 | 66.6 | 68 | 64.4 | met |
-| bucor_lshift | lshift_gain |  | ≥ 0.32 and ≤ 0.34 | 0.33 | 0.33 | 0.33 | met |
-| bucor_pair | pair_track | mV | ≥ -2 and ≤ 2 | -0.81 | -0.783 | -0.907 | met |
+| bucor_lshift | lshift_gain |  | ≥ 0.32 and ≤ 0.34 | 0.334 | 0.333 | 0.334 | met |
+| bucor_pair | pair_track | mV | ≥ -2 and ≤ 2 | -0.836 | -0.814 | -0.931 | met |
 
 <!-- end of results -->
 
@@ -217,12 +259,18 @@ The main curves, drawn by `make plots` (tools/plots.py) from the same run:
 ![loop gain at tt](doc/plots/loop_tt.png)
 ![step at tt](doc/plots/step_tt.png)
 
-Rows marked pending are listed in signoff/pending with their reasons. The rows settle_mc_fast and
-settle_mc_lp show the divider tail under mismatch: the resistor ratios of the two dividers differ
-by about 0.17 % sigma, which leaves a few mV that decays with the 64 µs divider time constant
-after a step. Three attempts on the strips are recorded in doc/failures.rst, and the divider trim
-of later work is the fix. Until then a step under mismatch settles to 0.1 % within about 127 µs,
-although the typical part settles within 2 µs.
+Rows marked pending are listed in signoff/pending with their reasons. The untrimmed offset rows
+(offset_l0 to offset_l100) are met, but their 3-sigma estimate sits within 1.3 mV of the limit at
+ff_cold, and with an earlier netlist of the same layout, whose devices drew other mismatch values,
+it reached -22.9 mV there (doc/failures.rst). The trims add little to it. The offset bench's
+dwells and search (benches/offset.sp) run in steps of up to 5 µs, and a record that leaves the
+rails is run once more with 0.2 µs steps, which no run of the CI run above needed.
+
+The offset trim's strip and its bypass MIM put a doublet near 2.8 MHz in front of each pair gate.
+Above it the gate follows its follower through the MIM divided by the gate's own 0.3 pF, which
+costs up to 9 % of gm at the crossover. gbw_fast at ss_hot (3.05 MHz) and pm_fast at ff_cold
+(57.9 degrees) are met with less margin than before the trims (3.29 MHz and 62.6 degrees in the
+CI run of commit b22bfe9), and the model carries the doublet through its swept gm block.
 
 Every operating point of every bench comes from ngspice's transient op, a 1 ms transient from
 power-on in 2 µs steps (`[spice] init` of each configuration, 2 ms in the cells' own
@@ -245,7 +293,8 @@ clocks later. When the request falls it drops ready a cycle ahead of fast and ra
 LP_CYCLES = 55 clocks after fast has fallen, and after reset too. ready therefore means that the
 buffer has settled in the mode that fast shows, and the ADC takes burst samples only with fast and
 ready both high. Both counts are the worst figures of the modeswitch bench (0.773 µs and 1.817 µs
-at ss_hot, CI run of commit b22bfe9, extracted core) with 50 % margin. logic/README.md gives its ports, its testbench and its flow.
+at ss_hot, CI run of commit b22bfe9, extracted core) with 50 % margin. With the trims drawn the CI run
+of commit 23c7eca gave 0.740 µs and 1.783 µs, inside both counts. logic/README.md gives its ports, its testbench and its flow.
 
 | Bench | What it does |
 |---|---|
@@ -258,8 +307,10 @@ at ss_hot, CI run of commit b22bfe9, extracted core) with 50 % margin. logic/REA
 bucor/model.py is the model of errors and noise: input gm against common mode, offset, finite
 gain, slewing, HD2 and HD3, and noise. The bench `model` (bucor/model_bench.py) runs its blocks at
 each corner on the same netlists as the other benches (the input stage into bucor_fc with pg and
-ng held at three common-mode levels, the second stage, the MIM capacitors of the netlist), builds
-the model from them, and compares the model's GBW with a transistor Tian run at VDD/2 in fast mode.
+ng held at three common-mode levels and swept to 30 MHz at mid-supply, the second stage, the MIM
+capacitors of the netlist), builds the model from them, and compares the model's GBW with a
+transistor Tian run at VDD/2 in fast mode. The swept gm carries the doublet of the offset trim's
+strip and bypass MIM near 2.8 MHz, which lowers the gm at the crossover by up to 9 %.
 Nothing is typed in or kept between runs.
 
 The one-third weighting of the dividers lowers HD2 by 9.3 dB and HD3 by 18.9 dB against the same
@@ -297,14 +348,32 @@ The tests and the whole sign-off, as CI runs them:
 `make test` runs the unit tests alone (`python3 -m pytest -q tests`). `make results` rewrites the
 table above and the datasheet's characteristics from the last sign-off run.
 
-A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit b22bfe9) took 4,125 s
-on 8 cores. The spec check of signoff/bucor.toml took 3,668 s of it and the planted faults 408 s,
-while the tests, the drawing and the three cells' own configurations took under a minute. The
-1,500 offset runs alone spanned 1,891 s. One of them needs about 6 s of one core on an idle
-machine, of which ngspice spends 2 s loading the kit's models for the 270 device instances of the
-extracted core and the rest on the 1 ms transient op, and eight of them side by side take 7 to
-11 s each. The 70 step runs, each a 605 µs transient of the extracted core, take most of the
-rest (83 s each on average). The CI run of commit 9be60e1, with a 2 ms transient op, took 5,083 s.
+A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit 23c7eca) took 1,738 s
+on 8 cores, of which the spec check of signoff/bucor.toml took 1,344 s and its planted faults 349 s.
+Its runs took 11,469 core-seconds, the sum over every run folder that `.ci/run` prints
+(tools/run_times.py), so a 2-core machine needs about 100 minutes. Per bench, in core-seconds:
+
+| Bench | Runs | Core-seconds |
+|---|---|---|
+| offset (search and dwells) | 300 | 4,345 |
+| loop | 10 | 1,109 |
+| local | 10 | 1,063 |
+| burst | 5 | 836 |
+| startup | 10 | 768 |
+| gmloop | 10 | 559 |
+| modeswitch | 5 | 527 |
+| gmsweep | 5 | 228 |
+| step | 10 | 193 |
+| model | 5 | 137 |
+| track, trim_offset, flow, noise, trim_ratio, trim_cap, supply, logic | 23 | 398 |
+| drawn cells' own rows | 9 | 31 |
+| faults: swapped_ota_inputs, halved_cc, swapped_offset_bits, ready_early | 18 | 1,278 |
+
+One offset run takes about 16 s of one core with eight side by side: two transient operating points
+of 1 ms (at 27 °C and 1.8 V for the search, and at the corner) and 5.3 ms of dwells in steps of
+up to 5 µs. The drawn cells are simulated from Magic's extraction with identical parallel devices
+merged, because the trim DACs' unit arrays made every run several times slower device by device
+(doc/failures.rst).
 
 Planted faults, each a patch that signoff applies to a copy:
 
@@ -314,3 +383,4 @@ Planted faults, each a patch that signoff applies to a copy:
 | swapped_ota_inputs | inputs of bucor_fbota swapped in schematic and layout | startup_gmloop |
 | crossed_finger | one finger of the pair drawn onto the other drain | LVS of bucor_pair |
 | ready_early | ready one count early | logic_bench |
+| swapped_offset_bits | bits 4 and 5 of the fast-mode offset word swapped at the word select, in schematic and layout | trim_offset_steps |
