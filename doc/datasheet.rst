@@ -566,9 +566,10 @@ Load capacitance
 
 The buffer is compensated for the 2 pF sampling capacitor. A larger load lowers the output pole,
 so the phase margin falls. At ff_cold, the corner with the least margin, the fast mode keeps
-62.6, 59.6 and 54.6 degrees at 2, 5 and 10 pF, and the low-power mode 66.4, 64.9 and 62.4 degrees
-(``make datasheet`` of 2026-12-25, cells of commit b22bfe9, worst of the loop bench's three
-levels). Loads above about 9 pF take the fast mode below 55 degrees.
+57.9, 55.3 and 50.8 degrees at 2, 5 and 10 pF, and the low-power mode 64.3, 62.7 and 60.1 degrees
+(``make datasheet`` of 2026-12-25 on commit 099de0a, worst of the loop bench's three levels).
+Loads above about 5 pF take the fast mode below 55 degrees. The doublet of the offset trim costs
+about 5 degrees of this against the core before the trims.
 
 Supply rejection
 ----------------

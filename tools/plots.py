@@ -114,7 +114,7 @@ def trimmed_step(spec, out, run):
         for k, folder in enumerate(runs):
             table = read_table(folder / "offset_step.txt", least=10)
             t, vin, vout = table.real("time"), table.real("v(inp)"), table.real("v(out)")
-            start = t[np.flatnonzero(vin > 0.2)[0]]
+            start = t[np.flatnonzero(vin < 0.15)[-1]]
             shown = (t >= start) & (t < start + 20e-6)
             final = vout[t > t[-1] - 10e-6].mean()
             axis.plot(1e6 * (t[shown] - start), 1000 * (vout[shown] - final), color=f"C{int(fast)}", lw=0.6,
