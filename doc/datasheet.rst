@@ -598,7 +598,7 @@ mid-range (32, 16 and 64) is the untrimmed part, and the characteristics above a
      - 0.49 mV/V of output slope
      - ±16 mV/V
    * - cap4 … cap0
-     - 0.036 % of the capacitive ratio, about 0.7 mV of tail 10 µs after a 1.4 V step
+     - 0.035 % of the capacitive ratio, about 0.7 mV of tail 10 µs after a 1.4 V step
      - ±0.55 %
    * - offset_fast6 … offset_fast0, offset_lp6 … offset_lp0
      - 0.42 mV at the input

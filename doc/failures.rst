@@ -214,6 +214,9 @@ because it would need R below 0.3 Mohm. The divider trim of later work sets each
 divider's resistor ratio against its capacitor ratio, so it removes the tail at
 its source. Until it exists both rows stay unmet with these figures (they carry
 ``out_of_reach`` with the three records), and the strips stay at w = 0.35 um.
+The ratio and capacitor trims now meet both rows in every sample at every
+corner with the codes of the search held (1.95 us and 3.33 us worst, CI run of
+commit 23c7eca), so the rows carry neither ``out_of_reach`` nor a pending entry.
 
 Headroom at ss_cold
 -------------------

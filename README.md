@@ -79,7 +79,7 @@ which every locked row is measured.
 | Word | Bits | Acts on | Step | Range | Untrimmed code |
 |---|---|---|---|---|---|
 | ratio | 6 | binary res_xhigh_po strips in series with the vfb arm of the inp divider, at its vfb end | 10 kΩ, a slope of 0.49 mV/V at the output | ±16 mV/V | 32 |
-| cap | 5 | a unit MIM bank behind a 17 fF MIM on the inp floating gate, each unit switched by its bottom plate between inp and vfb | 0.5 fF, 0.036 % of the capacitive ratio | ±0.55 % | 16 |
+| cap | 5 | a unit MIM bank behind a 17 fF MIM on the inp floating gate, each unit switched by its bottom plate between inp and vfb | 0.5 fF, 0.035 % of the capacitive ratio | ±0.55 % | 16 |
 | offset_fast, offset_lp | 7 each | a current set by ibias through a 17.5 kΩ strip between each follower and its pair gate, one word for each mode, selected by fast | 0.42 mV at the input | ±27 mV | 64 |
 
 The inn divider and the gn side carry the same strips, MIMs, switches and current units held at
@@ -88,7 +88,7 @@ the small MIM and its bank carries MIM plates alone, and no trim adds a device a
 offset correction is a voltage from ibias and poly alone, so it keeps its value at the input over
 temperature and supply as long as ibias comes from a voltage across a resistor of the same kind.
 Every unit of the offset current enters the same follower whichever way it is steered, so the
-follower current does not move with the code. The steps are from the trim benches at tt
+follower current does not move with the code. The steps and ranges are from the trim benches at tt in the CI run of commit 23c7eca
 (trim_ratio, trim_cap, trim_offset). The ranges cover more than 4 σ of the spread of the untrimmed
 samples, and no code of the search comes within 12 steps of either end.
 
