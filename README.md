@@ -106,8 +106,10 @@ and through the buffer, at 27 °C and 1.8 V on the die's own process and mismatc
 4. Check the offset once, and move the word by the rounded residue if that exceeds 0.6 of a step.
 
 The codes then hold at every supply and temperature. The offset bench runs this search in every
-one of its 300 runs before it measures the trimmed levels at the corner, in dwells of one
-transient (benches/offset.sp).
+one of its 300 runs before it measures the trimmed levels at the corner (benches/offset.sp). The
+search is a transient of its own at 27 °C and 1.8 V (ngspice's `option temp` and the supply
+parameter), and the dwells a second transient at the corner, on the same mismatch draw, so the
+drift from 27 °C to either end of the temperature range is part of every trimmed figure.
 
 ### Budget
 
