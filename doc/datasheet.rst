@@ -698,6 +698,13 @@ Worst over 30 samples and the five levels at each corner and mode. Run: ``signof
 .. end of trim
 
 
+Distortion
+----------
+
+The characteristics give the model's THD of a 1.4 Vpp 1 kHz tone at 1.8 V. The transistor buffer
+with the same tone and spectrum method gives −116.0 dB in fast mode and −112.7 dB in low power at
+tt (``make thd`` of 2026-12-25 on commit 099de0a, extracted core), about 15 dB below the model.
+
 Curves
 ------
 

@@ -210,8 +210,10 @@ covers it. Figures in the last column of cases
        behind the claim.
      - low
      - ``make thd`` runs the specification's tone through the transistor
-       buffer with the model's spectrum method. THD_WORDS
-     - THD_RUN
+       buffer with the model's spectrum method. The transistor run is about
+       15 dB cleaner than the model, so the README now calls the model's
+       figure pessimistic, not a lower bound.
+     - ``make thd`` of 2026-12-25 on commit 099de0a, extracted core: THD -116.0 dB fast and -112.7 dB low power, against the model's -98.4 dB (CI run on commit 23c7eca).
    * - 23
      - The local loops of Cc and the class-AB control are underdamped.
      - medium

@@ -317,9 +317,16 @@ Nothing is typed in or kept between runs.
 
 The one-third weighting of the dividers lowers HD2 by 9.3 dB and HD3 by 18.9 dB against the same
 pair driven directly, near 20·log10 3 and 40·log10 3 (model bench at tt in the CI run of commit
-b22bfe9). The model's THD of a 1.4 Vpp 1 kHz tone at 1.8 V, −97.9 dB at tt, comes from the pair's
-curve and the second stage's gain at three output levels, over 64 coherent periods. It leaves out the voltage dependence of the divider
-resistors, so it is a lower bound on the distortion.
+b22bfe9). The model's THD of a 1.4 Vpp 1 kHz tone at 1.8 V, −98.4 dB at tt in the CI run of commit
+23c7eca, comes from the pair's curve and the second stage's gain at three output levels, over 64
+coherent periods. `make thd` runs the same tone through the transistor buffer (benches/thd.sp, a
+2 ms settle and 16 coherent periods in 100 ns steps at a reltol of 1e-6, extracted core) and takes
+its spectrum with the model's own functions. It gives −116.0 dB in fast mode (HD2 −120.1 dB, HD3
+−119.6 dB) and −112.7 dB in low power (HD2 −117.2 dB, HD3 −115.8 dB), with the source at −169 dB
+(`make thd` of 2026-12-25 on commit 099de0a, about 30 minutes of one core a mode). The transistor
+run holds the voltage coefficients of the divider strips that the model leaves out, so the model's
+figure is not a lower bound on the distortion: it is about 15 dB pessimistic, because three output
+levels overstate the curvature of the second stage's gain.
 
 The planted halved Cc moves the model with the transistors. At tt the model gives 4.45 MHz and the
 loop 4.37 MHz on the design, and 8.21 MHz and 7.65 MHz with the patch (runs of
