@@ -325,8 +325,8 @@ its spectrum with the model's own functions. It gives −116.0 dB in fast mode (
 −119.6 dB) and −112.7 dB in low power (HD2 −117.2 dB, HD3 −115.8 dB), with the source at −169 dB
 (`make thd` of 2026-12-25 on commit 099de0a, about 30 minutes of one core a mode). The transistor
 run holds the voltage coefficients of the divider strips that the model leaves out, so the model's
-figure is not a lower bound on the distortion: it is about 15 dB pessimistic, because three output
-levels overstate the curvature of the second stage's gain.
+figure is not a lower bound on the distortion: it is about 15 dB pessimistic. Where the model
+overstates it has not been traced; its second stage's gain rests on three output levels only.
 
 The planted halved Cc moves the model with the transistors. At tt the model gives 4.45 MHz and the
 loop 4.37 MHz on the design, and 8.21 MHz and 7.65 MHz with the patch (runs of
