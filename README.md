@@ -357,28 +357,30 @@ The tests and the whole sign-off, as CI runs them:
 `make test` runs the unit tests alone (`python3 -m pytest -q tests`). `make results` rewrites the
 table above and the datasheet's characteristics from the last sign-off run.
 
-A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit 23c7eca) took 1,738 s
-on 8 cores, of which the spec check of signoff/bucor.toml took 1,344 s and its planted faults 349 s.
-Its runs took 11,469 core-seconds, the sum over every run folder that `.ci/run` prints
-(tools/run_times.py), so a 2-core machine needs about 100 minutes. Per bench, in core-seconds:
+A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit fa61379) took 1,564 s
+on 8 cores, of which the spec check of signoff/bucor.toml took 1,184 s and its planted faults 338 s.
+Its runs took 10,139 core-seconds, the sum over every run folder that `.ci/run` prints
+(tools/run_times.py), so a 2-core machine needs about 90 minutes. The run of commit 23c7eca, whose
+figures fill the tables above, took 1,738 s and 11,469 core-seconds on the same netlists. Per bench
+of the run of commit fa61379, in core-seconds:
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| offset (search and dwells) | 300 | 4,345 |
-| loop | 10 | 1,109 |
-| local | 10 | 1,063 |
-| burst | 5 | 836 |
-| startup | 10 | 768 |
-| gmloop | 10 | 559 |
-| modeswitch | 5 | 527 |
-| gmsweep | 5 | 228 |
-| step | 10 | 193 |
-| model | 5 | 137 |
-| track, trim_offset, flow, noise, trim_ratio, trim_cap, supply, logic | 23 | 398 |
-| drawn cells' own rows | 9 | 31 |
-| faults: swapped_ota_inputs, halved_cc, swapped_offset_bits, ready_early | 18 | 1,278 |
+| offset (search and dwells) | 300 | 4,001 |
+| loop | 10 | 1,034 |
+| local | 10 | 918 |
+| burst | 5 | 673 |
+| startup | 10 | 609 |
+| modeswitch | 5 | 417 |
+| gmloop | 10 | 379 |
+| gmsweep | 5 | 218 |
+| step | 10 | 185 |
+| model | 5 | 123 |
+| track, trim_offset, flow, noise, trim_ratio, trim_cap, supply, logic | 23 | 366 |
+| drawn cells' own rows | 9 | 32 |
+| faults: swapped_ota_inputs, halved_cc, swapped_offset_bits, ready_early | 18 | 1,186 |
 
-One offset run takes about 16 s of one core with eight side by side: two transient operating points
+One offset run takes about 13 s of one core with eight side by side: two transient operating points
 of 1 ms (at 27 °C and 1.8 V for the search, and at the corner) and 5.3 ms of dwells in steps of
 up to 5 µs. The drawn cells are simulated from Magic's extraction with identical parallel devices
 merged, because the trim DACs' unit arrays made every run several times slower device by device
