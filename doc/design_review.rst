@@ -190,7 +190,7 @@ covers it. Figures in the last column of cases
        finds the codes at 27 C and 1.8 V from measured errors with no
        bisection, and measures the trimmed levels and the step, all in dwells
        of two transients. The step bench keeps only the nominal rows.
-     - The clean-clone CI run of commit 23c7eca: 1,738 s on 8 cores and 11,469 core-seconds, the offset bench 4,345 of them.
+     - The clean-clone CI run of commit fa61379: 1,564 s on 8 cores and 10,139 core-seconds, the offset bench 4,001 of them (commit 23c7eca: 1,738 s and 11,469).
    * - 20
      - Quantisation sized from the offset alone lets the ratio code leave half
        of the step band on a 1.4 V step.
