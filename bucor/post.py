@@ -9,7 +9,7 @@ import numpy as np
 
 from bucor import measure, model
 from bucor.measure import MeasurementError
-from bucor.waveforms import read_number, read_raw, read_record, read_table, record_rows, record_value
+from bucor.waveforms import read_number, read_record, read_table, record_rows, record_value
 
 LEAST_SAMPLES = 10
 LEAST_FREQUENCIES = 5

@@ -82,6 +82,14 @@ def parse_strip(line):
     return words[0], words[1], words[2], words[3], words[4], number({"l": words[5][2:]}, "l", line)
 
 
+def on_one_net(line):
+    """Whether a device's terminals (four for a MOSFET, three for a strip) are all one net."""
+    words = line.split()
+    if line[:1] not in "xX" or len(words) <= 4:
+        return False
+    return len(set(words[1:5 if parse_device(line) else 4])) == 1
+
+
 def tidy(text):
     """Drops devices whose terminals are all one net, and joins strips that run in series through a
     net that nothing else but capacitors touches. That net's capacitors move to the joined strip's
@@ -91,12 +99,10 @@ def tidy(text):
     for line in lines:
         if line.lower().startswith(".subckt"):
             ports.update(line.split()[2:])
-    lines = [line for line in lines
-             if not (line[:1] in "xX" and len(line.split()) > 4 and len(set(line.split()[1:5 if parse_device(line)
-                                                                                       else 4])) == 1)]
+    lines = [line for line in lines if not on_one_net(line)]
     joined = 0
     while True:
-        strips = {k: parse_strip(line) for k, line in enumerate(lines) if parse_strip(line)}
+        strips = {k: strip for k, line in enumerate(lines) if (strip := parse_strip(line))}
         touches = {}
         for k, line in enumerate(lines):
             words = line.split()
