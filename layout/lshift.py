@@ -68,10 +68,12 @@ STRIP_X = 37.2
 STRIP_Y = -14.0
 STRIP_LANE_X = 32.2
 STRIP_LANE_PITCH = 0.7
-RATIO_N = (5.0, 1)  # width and fingers
-RATIO_P = (5.0, 2)
-CAP_N = (0.42, 1)
-CAP_P = (0.84, 1)
+RATIO_N = (5.0, 1, 0.15)  # width, fingers and length
+RATIO_P = (5.0, 2, 0.15)
+CAP_N = (0.42, 1, 0.15)
+# The capacitor-trim PMOS is long because at 0.15 um it leaks from inp to vfb at 100 C, through
+# the bank node, when inp or vfb sits 0.1 V under VDD. It stays inside the ratio PMOS footprint.
+CAP_P = (0.84, 1, 0.5)
 INVERTER_P = 0.84
 INVERTER_N = 0.42
 CAP_BAND = 3.2  # one transmission gate between its input line and its bank line
@@ -341,9 +343,9 @@ def draw_gate_half(cell, device, x, low, top, size, bar_up):
     runs away from the bar, so the gate contact sits beyond it. Returns the right end of
     the strips and the gate contact.
     """
-    width, fingers = size
+    width, fingers, length = size
     y = low + DIFF_OFFSET
-    row = dv.mos_row(cell, device, x, y, width, 0.15, "A" * fingers,
+    row = dv.mos_row(cell, device, x, y, width, length, "A" * fingers,
                      down="" if bar_up else "A")
     straps = row["sd"]
     for index, strap in enumerate(straps):
