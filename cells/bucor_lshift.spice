@@ -102,8 +102,8 @@ xsnp5 rtn5 vdd vfb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * floating gate. A high bit puts its units on the input side, a low bit on the vfb side, so the
 * bank only moves charge between the two arms. The node between the MIMs carries no junction and
 * holds its charge, which sets no DC level anywhere. The PMOS gates are 0.5 um long. At 0.15 um an
-* off PMOS with inp or vfb 0.1 V under VDD leaked 6 to 8 nA at ff and 100 C, from inp to vfb
-* through a bank node, which halved the input resistance.
+* off PMOS leaked 6 to 8 nA from inp to vfb through its bank node at ff and 100 C with inp 0.1 V
+* under VDD, which halved the input resistance.
 xctp fgp xcp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8  ; 17 fF, a unit of the bank sets 0.5 fF at fgp
 xcbp0 xcp bcp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2  ; 9.2 fF unit
 xcbp1 xcp bcp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2

@@ -557,9 +557,9 @@ The dividers tie inp to vfb through their resistor chains, so the input is resis
 input resistance in the table is the slope of the input current between 0.1 V and VDD − 0.1 V.
 The input current is zero where vin equals the level of vfb that the loop sets, near 0.42·VDD,
 so a source resistance Rs adds an error of Rs·(vin − 0.42·VDD)/Rin. With Rin = 40 MΩ and
-Rs = 10 kΩ (tt, ``make datasheet``) this is 0.26 mV at either rail at 1.8 V. At ff_hot the switches
-of the capacitor trim that are off leak between inp and vfb, which lowers the input resistance to
-21 MΩ and doubles that error.
+Rs = 10 kΩ (tt, ``make datasheet``) this is 0.26 mV at either rail at 1.8 V. The fast corners with
+low passives give the least, 33.9 MΩ, and 0.34 mV at 1.98 V (``signoff sim sweeps/datasheet.toml
+psrr --at fast=0,1`` of 2026-12-26 on commit d43e5af).
 
 Load capacitance
 ----------------

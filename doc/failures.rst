@@ -459,10 +459,40 @@ Input resistance halved at ff_hot
 
 ``make datasheet`` on the drawn trims (2026-12-25, netlists of commit 099de0a)
 gave an input resistance of 21 MOhm at ff_hot in both modes, where tt gives 40
-MOhm and the other corners 34 to 46 MOhm. The bank units of the capacitor trim
-sit on inp or on vfb through minimum transmission gates, and at 100 C on the
-fast process the gates that are off leak between inp and vfb through the bank's
-bottom-plate nodes, in parallel with the divider. The leakage bypasses the
-floating gates, so it moves no DC ratio, and only the error against a source
-resistance grows: 0.5 mV at either rail for 10 kOhm. Not fixed yet; longer
-switches or a bottom plate parked on vfb through one switch alone would cut it.
+MOhm and the other corners 34 to 46 MOhm. The leakage bypasses the floating
+gates, so it moved no DC ratio, and only the error against a source resistance
+grew: 0.5 mV at either rail for 10 kOhm.
+
+The same bench on the netlists of commit 4ae3815 gave 21.1 MOhm again. We put
+a 0 V source on every terminal of the capacitor-trim switches in a copy of its
+ff_hot deck, with the schematic of bucor_lshift. With the input at 0.1 V the
+switches carried almost nothing. With the input at 1.88 V (vfb at 0.30 V) each
+off PMOS between inp and a bank node held on vfb (bits 0 to 3 at code 16)
+passed 6.1 nA, and the off PMOS between the bit 4 node, held on inp, and vfb
+passed 7.7 nA. These 32 nA came on top of the divider's 52 nA (the same copy
+with the bank nodes tied to their nets in place of the switches) and made up
+the whole excess of the 84.5 nA slope current. The NMOS terminals on inp
+carried 0.1 nA or less.
+
+The cause is the kit's pfet_01v8 at 0.15 um. With its gate and well at VDD and
+its source 0.1 V under VDD, a 0.84/0.15 device leaks 6.5 nA at ff and 100 C,
+41 nA with the source at VDD and 0.76 nA at tt and 100 C. From 0.35 um up the
+channel leaks less than the 2 pA of the drain junction at every corner. The
+NMOS switches, whose source stays 0.1 V or more above their 0 V gate over the
+measured range, leak 2 pA.
+
+Fix: the 20 switch PMOS of both banks are 0.84/0.5, drawn inside the footprint
+of the ratio trim's PMOS, so the trim columns keep their outline. The NMOS, the
+bit inverters and the junction areas are unchanged. On the netlists of commit
+d43e5af (2026-12-26):
+
+- ``signoff sim sweeps/datasheet.toml psrr --at fast=0,1`` gave 34.1 MOhm at
+  ff_hot in both modes and 33.9 to 46.1 MOhm over the five corners. The copy
+  of the deck gave 34.05 MOhm, against 34.08 MOhm with the bank nodes tied.
+- ``signoff sim signoff/bucor.toml trim_cap --corner tt`` gave a step of
+  0.0352 % and a step error of 0.060 (0.059 before), from -0.544 % at code 0
+  to +0.546 % at code 31.
+- ``signoff sim signoff/bucor.toml step track --corner tt,ff_hot`` stayed
+  within 0.02 us and 0.01 mV of the CI run of commit 23c7eca.
+- The floating gates keep 321.41 fF and 321.37 fF of extracted wiring, and
+  ``signoff run signoff/bucor_lshift.toml`` passes.

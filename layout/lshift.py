@@ -71,8 +71,8 @@ STRIP_LANE_PITCH = 0.7
 RATIO_N = (5.0, 1, 0.15)  # width, fingers and length
 RATIO_P = (5.0, 2, 0.15)
 CAP_N = (0.42, 1, 0.15)
-# The capacitor-trim PMOS is long because at 0.15 um it leaks from inp to vfb at 100 C, through
-# the bank node, when inp or vfb sits 0.1 V under VDD. It stays inside the ratio PMOS footprint.
+# The capacitor-trim PMOS is long because at 0.15 um an off one leaks from inp to vfb at 100 C
+# when inp nears VDD. It stays inside the footprint of the ratio PMOS.
 CAP_P = (0.84, 1, 0.5)
 INVERTER_P = 0.84
 INVERTER_N = 0.42

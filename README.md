@@ -41,9 +41,9 @@ Sections III and IV.
 The input is resistive at DC: 60 MΩ to vfb, which is the same as 40 MΩ to 0.42·VDD, so the input
 current is at most 26 nA at 1.8 V. A source resistance Rs adds an error of Rs·(vin − 0.42·VDD)/40 MΩ,
 0.26 mV at either rail for 10 kΩ. The slope of the input current between 0.1 V and VDD − 0.1 V gives
-40.0 MΩ at tt and 34 MΩ to 46 MΩ at the other corners but ff_hot, where leakage of the capacitor
-trim's switches between inp and vfb lowers it to 21 MΩ (`make datasheet` of 2026-12-25 on commit
-099de0a, extracted core).
+40 MΩ at tt and 33.9 MΩ to 46.1 MΩ at the other corners, the least on the fast corners with low
+passives (`signoff sim sweeps/datasheet.toml psrr --at fast=0,1`, the input-resistance half of
+`make datasheet`, of 2026-12-26 on commit d43e5af, extracted core).
 
 The rows are judged at 1 µA of ibias. Every locked row of the loop, gmloop, step and track benches
 also holds at 0.95 µA and at 1.2 µA at all five corners (schematic netlists, runs of
