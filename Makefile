@@ -5,7 +5,8 @@ CONFIG ?= signoff/bucor.toml
 BENCH ?= track
 CORNER ?= tt
 
-.PHONY: setup bench test layout netlists signoff results crossings datasheet thd plots clean cosim logic-bench flow-bench
+.PHONY: setup bench test layout netlists signoff results crossings datasheet thd plots clean cosim logic-bench flow-bench \
+  offset-shares
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,11 +21,13 @@ layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py $(DRAWN)
 
 # The simulated netlist of a drawn cell is Magic's extraction, simplified without changing the circuit.
+# The supply bench meters each leaf through bucor with the leaves' supply pins brought out.
 netlists: layout
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
 	  $(PYTHON) tools/simplify_extraction.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+	$(PYTHON) -m bucor.supplies cells/bucor.spice build/supply/bucor_metered.spice
 
 signoff: netlists cosim
 	@for config in signoff/*.toml; do \
@@ -37,6 +40,7 @@ clean:
 
 results:
 	$(PYTHON) tools/results.py $(foreach cell,$(DRAWN),--cell signoff/$(cell).toml)
+	$(PYTHON) tools/supply_table.py --runs build/signoff/bucor/spec/supply --command "signoff run signoff/bucor.toml"
 
 crossings:
 	@for fast in 0 1; do \
@@ -50,6 +54,10 @@ datasheet:
 
 thd:
 	signoff sim sweeps/thd.toml thd --at fast=0,1 --out build/thd
+
+# Untrimmed offset at tt with mismatch in one block at a time, on 2 cores
+offset-shares: netlists
+	$(PYTHON) tools/offset_shares.py -j 2
 
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt

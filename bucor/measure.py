@@ -308,6 +308,17 @@ def dwell_offsets(dwells, vdd, tolerance=2e-3):
     return untrimmed, trimmed
 
 
+def untrimmed_offsets(dwells, vdd, tolerance=2e-3):
+    """out - inp by level, from the five (level volts, error) dwells of the untrimmed levels in run order."""
+    if len(dwells) != len(UNTRIMMED_LEVELS):
+        raise MeasurementError(f"{len(dwells)} dwells, {len(UNTRIMMED_LEVELS)} were expected")
+    for k, ((volts, _), level) in enumerate(zip(dwells, UNTRIMMED_LEVELS)):
+        if abs(volts - level_volts(level, vdd)) > tolerance:
+            raise MeasurementError(f"dwell {k + 1} is at {volts:.4g} V, level {level:g} is "
+                                   f"{level_volts(level, vdd):.4g} V")
+    return {level: error for level, (_, error) in zip(UNTRIMMED_LEVELS, dwells)}
+
+
 def code_margin(codes):
     """Least distance of any code from either end of its range, in steps."""
     margins = []

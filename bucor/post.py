@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bucor import measure, model
+from bucor import measure, model, supplies
 from bucor.measure import MeasurementError
 from bucor.waveforms import read_number, read_record, read_table, record_rows, record_value
 
@@ -17,6 +17,10 @@ LOCAL_NODES = ("out", "dp", "ns1", "pg", "ng")
 SEARCH_VDD = 1.8
 OFFSET_KEYS = ("vdd", "dwell", "search_high", "search_low", "dwell_high", "dwell_low", "search_retries",
                "dwell_retries")
+SUPPLY_SOURCE = "cells/bucor.spice"
+SUPPLY_BUILT = "build/supply/bucor_metered.spice"
+SUPPLY_SUM_UA = 0.1
+UNTRIMMED_KEYS = ("vdd", "dwell", "dwell_high", "dwell_low", "dwell_retries")
 THD_HARMONICS = 10
 
 
@@ -154,6 +158,64 @@ def offset(folder, options):
     return figures
 
 
+def untrimmed(folder, options):
+    path = folder / "untrimmed.txt"
+    entries = read_record(path)
+    vdd = record_value(entries, "vdd", path)
+    if options.vdd is not None and abs(options.vdd - vdd) > 1e-3:
+        raise MeasurementError(f"--vdd {options.vdd:g} disagrees with vdd = {vdd:g} V in untrimmed.txt")
+    high, low = record_value(entries, "dwell_high", path), record_value(entries, "dwell_low", path)
+    beyond = measure.outside_rails([("highest node", high), ("lowest node", low)], vdd)
+    if beyond:
+        raise MeasurementError(f"false operating point: the {beyond[0][0]} is at {beyond[0][1]:.4g} V, "
+                               f"beyond the rails 0 V and {vdd:g} V")
+    unknown = sorted({key for key, _ in entries} - set(UNTRIMMED_KEYS))
+    if unknown:
+        raise MeasurementError(f"untrimmed.txt has a line '{unknown[0]}' that no figure reads")
+
+    rows = record_rows(entries, "dwell", path, skip=1)
+    if any(len(row) != 2 for row in rows):
+        raise MeasurementError("a dwell line of untrimmed.txt does not read 'dwell TIME LEVEL ERROR'")
+    errors = measure.untrimmed_offsets([tuple(row) for row in rows], vdd)
+    figures = [(f"vos_l{round(100 * level)}_mv", 1000 * error) for level, error in errors.items()]
+    return figures + [("retries", int(record_value(entries, "dwell_retries", path)))]
+
+
+def supply_current(folder, options):
+    path = folder / "supply.txt"
+    entries = read_record(path)
+    total = record_value(entries, "idd", path)
+    rows = [words for key, words in entries if key == "block"]
+    if any(len(words) != 2 for words in rows):
+        raise MeasurementError("a block line of supply.txt does not read 'block NAME MICROAMPS'")
+    names = [words[0] for words in rows]
+    currents = [row[0] for row in record_rows(entries, "block", path, skip=1)]
+    unknown = sorted({key for key, _ in entries} - {"idd", "block"})
+    if unknown:
+        raise MeasurementError(f"supply.txt has a line '{unknown[0]}' that no figure reads")
+
+    # The deck must meter every leaf of cells/bucor.spice, each on the port of its own supply.
+    if not Path(SUPPLY_BUILT).exists():
+        raise MeasurementError(f"{SUPPLY_BUILT} is missing: run make netlists")
+    try:
+        built = Path(SUPPLY_BUILT).read_text()
+        if supplies.subcircuits(built) != supplies.subcircuits(supplies.metered(Path(SUPPLY_SOURCE).read_text())):
+            raise MeasurementError(f"{SUPPLY_BUILT} does not follow {SUPPLY_SOURCE}: run make netlists")
+        wiring = supplies.supply_ports(built, (folder / "run.sp").read_text(), "xdut", "bucor_metered")
+    except (supplies.NetlistError, OSError) as error:
+        raise MeasurementError(str(error)) from None
+    crossed = [(port, net) for port, net in wiring if port != net]
+    if crossed:
+        raise MeasurementError(f"supply port {crossed[0][0]} of xdut is on the net {crossed[0][1]}")
+    leaves = [port[len(supplies.SUPPLY) + 1:] for port, _ in wiring]
+    if sorted(names) != sorted(leaves) or len(set(names)) != len(names):
+        raise MeasurementError(f"supply.txt meters {' '.join(names)}, the leaves are {' '.join(leaves)}")
+
+    if abs(sum(currents) - total) > SUPPLY_SUM_UA:
+        raise MeasurementError(f"the blocks draw {sum(currents):.4g} uA in all, the supply {total:.4g} uA")
+    return [(f"idd_{name}_ua", current) for name, current in zip(names, currents)]
+
+
 def code_table(folder, name, column):
     table = read_table(folder / f"{name}.txt", 3)
     return table.real("code"), table.real(column), table
@@ -286,7 +348,7 @@ def thd(folder, options):
 BENCHES = {"track": track, "loop": loop, "gmloop": loop, "step": step, "gmsweep": gmsweep,
            "offset": offset, "modeswitch": modeswitch, "startup": startup, "local": local,
            "burst": burst, "trim_ratio": trim_ratio, "trim_cap": trim_cap, "trim_offset": trim_offset,
-           "thd": thd}
+           "thd": thd, "untrimmed": untrimmed, "supply": supply_current}
 
 
 # COMMAND LINE

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bucor import post
+from bucor import post, supplies
 from synthetic import step_record, uneven_time, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -353,6 +353,90 @@ def test_offset_missing_step(capsys, tmp_path):
 def test_offset_supply(capsys, tmp_path):
     offset_files(tmp_path)
     assert "disagrees" in refused(capsys, "offset", "--dir", tmp_path, "--vdd", 1.2)
+
+
+def untrimmed_files(folder, untrimmed=UNTRIMMED, high=1.7, lines=None):
+    levels = [0.1 + level * (VDD - 0.2) for level in (0, 0.25, 0.5, 0.75, 1)]
+    text = [f"vdd {VDD}", "dwell_retries 0"]
+    text += [f"dwell {50 + 310 * k}u {levels[k]:.6f} {untrimmed[k]:.6e}" for k in range(5)]
+    text += [f"dwell_high {high}", "dwell_low 0.0948"]
+    if lines is not None:
+        text = lines(text)
+    (folder / "untrimmed.txt").write_text("\n".join(text) + "\n")
+
+
+def test_untrimmed(capsys, tmp_path):
+    untrimmed_files(tmp_path)
+    found = passed(capsys, "untrimmed", "--dir", tmp_path)
+    assert [found[f"vos_l{level}_mv"] for level in (0, 25, 50, 75, 100)] == pytest.approx([4.1, 3.6, 3.0, 2.2, 1.5])
+    assert found["retries"] == 0
+
+
+@pytest.mark.parametrize("lines, words", [
+    (lambda text: text[:-3] + text[-2:], "4 dwells"),
+    (lambda text: [line.replace("0.500000", "0.600000") for line in text], "level 0.25"),
+    (lambda text: text + ["trim_code 3"], "trim_code"),
+    (lambda text: [line for line in text if not line.startswith("dwell_low")], "dwell_low"),
+])
+def test_untrimmed_broken_record(capsys, tmp_path, lines, words):
+    untrimmed_files(tmp_path, lines=lines)
+    assert words in refused(capsys, "untrimmed", "--dir", tmp_path)
+
+
+def test_untrimmed_false_operating_point(capsys, tmp_path):
+    untrimmed_files(tmp_path, high=27.3)
+    assert "27.3 V" in refused(capsys, "untrimmed", "--dir", tmp_path)
+
+
+SUPPLY_TOP = """.subckt bucor_open inp out ib vdd vss
+xa inp mid ib vdd vss bucor_first
+xb mid out ib vdd vss bucor_second
+.ends bucor_open
+.subckt bucor inp out ib vdd vss
+xcore inp out ib vdd vss bucor_open
+.ends bucor
+"""
+SUPPLY_DECK = "xdut inp out ibias vdd vss vdd_first vdd_second bucor_metered\n"
+
+
+def supply_files(root, blocks=(("first", 60.0), ("second", 25.2)), total=85.2, deck=SUPPLY_DECK, built=True):
+    (root / "cells").mkdir(exist_ok=True)
+    (root / "cells" / "bucor.spice").write_text(SUPPLY_TOP)
+    if built:
+        supplies.main([str(root / "cells" / "bucor.spice"), str(root / "build" / "supply" / "bucor_metered.spice")])
+    run = root / "run"
+    run.mkdir(exist_ok=True)
+    (run / "run.sp").write_text("* supply\n" + deck)
+    text = [f"idd {total}"] + [f"block {name} {current}" for name, current in blocks]
+    (run / "supply.txt").write_text("\n".join(text) + "\n")
+    return run
+
+
+def test_supply_by_block(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    run = supply_files(tmp_path)
+    assert passed(capsys, "supply", "--dir", run) == {"idd_first_ua": 60.0, "idd_second_ua": 25.2}
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"total": 85.35}, "85.2 uA in all, the supply 85.35 uA"),
+    ({"blocks": (("first", 60.0),), "total": 60.0}, "supply.txt meters first, the leaves are first second"),
+    ({"blocks": (("first", 60.0), ("first", 25.2))}, "the leaves are"),
+    ({"deck": SUPPLY_DECK.replace("vdd_first vdd_second", "vdd_second vdd_first")}, "vdd_first of xdut is on"),
+    ({"deck": SUPPLY_DECK.replace(" vdd_second", "")}, "xdut places bucor_metered on 6 nets"),
+    ({"built": False}, "bucor_metered.spice is missing"),
+])
+def test_supply_refused(capsys, monkeypatch, tmp_path, change, words):
+    monkeypatch.chdir(tmp_path)
+    run = supply_files(tmp_path, **change)
+    assert words in refused(capsys, "supply", "--dir", run)
+
+
+def test_supply_netlist_behind_the_cells(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    run = supply_files(tmp_path)
+    (tmp_path / "cells" / "bucor.spice").write_text(SUPPLY_TOP.replace("xb mid out", "xb mid out2"))
+    assert "run make netlists" in refused(capsys, "supply", "--dir", run)
 
 
 def test_trim_offset_steps(capsys, tmp_path):

@@ -268,6 +268,27 @@ it reached -22.9 mV there (doc/failures.rst). The trims add little to it. The of
 dwells and search (benches/offset.sp) run in steps of up to 5 µs, and a record that leaves the
 rails is run once more with 0.2 µs steps, which no run of the CI run above needed.
 
+The untrimmed offset splits by block as below, from `make offset-shares` of 2026-12-26 on the
+netlists of commit 4ae3815 (tt, 30 samples in each mode, σ from the lowest to the highest of the
+five levels).
+
+| Mismatch in | σ, fast (mV) | σ, low power (mV) |
+|---|---|---|
+| bucor_lshift | 3.51 to 3.90 | 2.75 to 3.22 |
+| bucor_fc | 2.87 | 3.01 to 3.02 |
+| bucor_pair | 1.97 | 2.06 |
+| bucor_bias, bucor_fbota, bucor_out | under 0.05 | under 0.05 |
+| every block | 5.62 to 5.97 | 5.14 to 5.53 |
+
+The share of bucor_lshift is least at mid-scale and grows towards either end, where the divider
+ratios add theirs. With mismatch everywhere the run gives the offset rows at tt of the CI run of
+commit 23c7eca (−18.4 mV at level 0 in the fast mode). Each sample's deviation from the mean is
+the sum of its single-block deviations within 0.08 mV rms in the fast mode and 0.14 mV in low
+power. The root-sum-square of the blocks' σ is 0.87 to 0.92 of the whole, because in these 30
+draws the share of bucor_pair happens to correlate with that of bucor_fc (r of 0.25 to 0.28) and,
+towards 0.1 V, with that of bucor_lshift (up to 0.30), against a standard error of 0.19 for
+independent draws.
+
 The offset trim's strip and its bypass MIM put a doublet near 2.8 MHz in front of each pair gate.
 Above it the gate follows its follower through the MIM divided by the gate's own 0.3 pF, which
 costs up to 9 % of gm at the crossover. gbw_fast at ss_hot (3.05 MHz) and pm_fast at ff_cold
@@ -286,6 +307,21 @@ out, dp, ns1, pg and ng at three input levels, at the lowest stated ibias of 0.9
 damping ratio of every pole pair. They are stable at every corner in both modes, with no pole pair
 near the right half-plane (rows local_stable_fast and local_stable_lp), but underdamped near
 45 MHz in fast mode and 15 MHz in low power (rows local_damping_fast and local_damping_lp, pending).
+
+### Supply current by block
+
+The supply bench feeds each leaf from vdd through an ammeter of its own, on a copy of bucor whose
+leaves have their supply pins brought out (build/supply/bucor_metered.spice, written from
+cells/bucor.spice by `make netlists`). Its post fails unless that copy follows cells/bucor.spice
+and the blocks add up to idd_ua within 0.1 µA. A current counts in the block that draws it from
+vdd. The 1 µA reference is drawn behind the ammeter of bucor_bias and counts there, as in the
+budget. The currents that bucor_bias sinks for the other blocks, the offset trim's 0.5 µA among
+them, count in the block that takes them. The pair's tail flows from the top sources of bucor_fc,
+so it counts in bucor_fc, while the budget of the architecture notes (BUCOR architecture, "Current,
+GBW and gain") puts it in bucor_pair. `make results` writes the table from the last sign-off run.
+
+<!-- supply: written by tools/supply_table.py, do not edit by hand -->
+<!-- end of supply -->
 
 ## Mode controller
 
@@ -355,7 +391,15 @@ The tests and the whole sign-off, as CI runs them:
     bash .ci/run
 
 `make test` runs the unit tests alone (`python3 -m pytest -q tests`). `make results` rewrites the
-table above and the datasheet's characteristics from the last sign-off run.
+tables above and the datasheet's characteristics from the last sign-off run.
+
+`make offset-shares` runs the untrimmed offset at tt outside CI, with mismatch in one leaf at a time
+and then in all six (tools/offset_shares.py, sweeps/shares.toml and the short deck
+benches/offset_untrimmed.sp). Each case is a build copy of the leaves' netlists in which a
+`.param MC_MM_SWITCH=0` inside every other leaf holds that leaf's devices at nominal. The kit's
+models still make their draws there, so each block keeps the values it has with mismatch
+everywhere. Its 420 runs took 1,177 s on 2 cores of this machine, and a failed run fails the
+target.
 
 A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit fa61379) took 1,564 s
 on 8 cores, of which the spec check of signoff/bucor.toml took 1,184 s and its planted faults 338 s.
