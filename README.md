@@ -321,6 +321,19 @@ so it counts in bucor_fc, while the budget of the architecture notes (BUCOR arch
 GBW and gain") puts it in bucor_pair. `make results` writes the table from the last sign-off run.
 
 <!-- supply: written by tools/supply_table.py, do not edit by hand -->
+
+At tt and 1.8 V, averaged over the settled window of the supply bench. Run: `signoff sim signoff/bucor.toml supply --corner tt` of 2026-12-26 on commit 66523db.
+
+| Block | Fast (µA) | Low power (µA) | Budget, fast / low power (µA) |
+|---|---|---|---|
+| bucor_bias | 5.57 | 1.93 | 5 / 3 |
+| bucor_lshift | 9.10 | 1.88 | 8 / 1.6 |
+| bucor_pair | 7.96 | 3.95 | 15.5 / 3.5 |
+| bucor_fbota | 12.8 | 5.19 | 6 / 1.5 |
+| bucor_fc | 27.8 | 5.54 | 12 / 2.4 |
+| bucor_out | 22.0 | 5.54 | 24 / 5 |
+| total (idd_ua) | 85.2 | 24.0 | 70.5 / 17 |
+
 <!-- end of supply -->
 
 ## Mode controller
