@@ -21,7 +21,8 @@ xmnl nl nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * SINK OUTPUTS
 xmnls ib_ls nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  ; 1 uA fast, 0.2 uA low power
 xmnfc ib_fc nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  ; 1 uA fast, 0.2 uA low power
-xmnout ib_out nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  ; 1 uA fast, 0.2 uA low power
+xmnout ib_out nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5  ; 2.5 uA fast, 0.5 uA low power
+xmnoutf ib_out gsw vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3  ; 1.5 uA more in fast mode, so the output stage scales 8:1
 * The gm-loop OTA keeps most of its current in low-power mode, so vfb slews quickly after a step.
 xmnota ib_ota ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.5 uA in both modes
 xmnotaf ib_ota nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3  ; 1.5 uA more in fast mode, 0.3 uA in low power

@@ -1,32 +1,48 @@
 .subckt bucor_fc dp dn pg ng out ib vdd vss
 
 * BIAS
-xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; 1 uA from the bias block
-xmbn bn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; 1 uA into the NMOS reference
+xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; 1 uA from the bias block, the top sources' unit
+xmbn bn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; 1 uA into the NMOS reference
 xmbnd bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  ; NMOS reference
 xmbpc bpc bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2  ; 1 uA through the PMOS cascode bias
 xmbpcd bpc bpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  ; weak diode puts vbpc under the cascode's need
-xmbnc bnc ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; 1 uA through the NMOS cascode bias
-xmbncd bnc bnc vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  ; weak diode keeps the mirror saturated
+xmbnc bnc ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; 1 uA through the NMOS cascode bias
+xmbncd bnc bnc vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  ; ns1 near 0.25 V, so the mirror and its resistor fit under ng at ff_hot
+
+* CASCODE GATES
+* Without these the gates of each cascode pair float near 40 MHz on a 1 uA diode and follow
+* their sources through Cgs, which took half the cascodes' gm out of the local loops.
+xcbpc bpc vdd sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6  ; 0.5 pF, ten times the cascodes' Cgs
+xcbnc bnc vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6  ; 0.5 pF
 
 * TOP SOURCES
-xmt1 dp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=24 m=24  ; 12 uA: 6 uA for the pair and 6 uA down the branch
-xmt2 dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=24 m=24  ; 12 uA
+xmt1 dp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=24 m=24  ; 12 uA: 6 uA for the pair and 6 uA down the branch; L = 4 halves their mismatch, the largest part of this cell's offset
+xmt2 dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=24 m=24  ; 12 uA
 
 * CASCODES
-xmpc1 pg bpc dp vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; output branch
+* Hand figures at tt, out at 0.2 V, fast mode (low power in brackets). Each Cc closes a local
+* loop through its cascode and output device: ws = gm/C at the cascode source and
+* wL = gm_out Cc / (C_gate CL) with CL = 2.8 pF. The single-loop damping 0.5 sqrt(ws/wL) gives
+* 0.27 (PMOS side) and 0.32 (NMOS side); the local bench measures both loops together.
+xmpc1 pg bpc dp vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 78 (19) uS on 1.1 pF at dp, ws = 11 (2.8) MHz; standard Vt keeps its gain with 0.2 V at ff_hot
 xmpc2 nd bpc dn vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; mirror branch
-xmnc1 ng bnc ns1 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; output branch
-xmnc2 nd bnc ns2 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; mirror branch
+xmnc1 ng bnc ns1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; weak inversion, 132 (29) uS on 0.47 pF at ns1, ws = 45 (9.7) MHz
+xmnc2 nd bnc ns2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; mirror branch
 
 * MIRROR
-xmnm1 ns1 nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 6 uA, long for low noise and matching
-xmnm2 ns2 nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 6 uA
+* The resistors set the current, so the small mirror devices keep their matching and the
+* mirror pole at nd sits near 35 MHz instead of 16 MHz.
+xmnm1 ns1 nd sm1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 6 uA, 0.03 pF at ns1
+xmnm2 ns2 nd sm2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 6 uA
+xrm1 sm1 vss vss sky130_fd_pr__res_high_po w=2 l=100  ; 16.6 kohm, 0.1 V at 6 uA
+xrm2 sm2 vss vss sky130_fd_pr__res_high_po w=2 l=100
 
 * COMPENSATION
 * Cc returns into the cascode sources, so no right-half-plane zero appears in either mode.
-xccp dp out sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88  ; 0.65 pF to the PMOS cascode source, sized for GBW at ss_hot with the drawn floating gates
-xccn ns1 out sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88  ; 0.65 pF to the NMOS cascode source
+* Two thirds of it go to the PMOS side, where the split gave the best damping and phase margin
+* together (failure notes, local loops).
+xccp dp out sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25  ; 0.75 pF, wL = 115 (28) uS x 0.75 pF / (0.13 pF x CL) = 38 (9) MHz
+xccn ns1 out sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1  ; 0.35 pF, wL = 287 (48) uS x 0.35 pF / (0.05 pF x CL) = 112 (19) MHz
 
 * WIRING
 cw_pg pg vss 10f
