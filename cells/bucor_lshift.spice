@@ -2,9 +2,12 @@
 + cap0 cap1 cap2 cap3 cap4 vdd vss
 
 * FOLLOWER SOURCES
-xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2  ; 1 uA from the bias block
-xmsp gp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8  ; 4 uA, wide for headroom under gp
-xmsn gn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8  ; 4 uA
+* 4/4 units, 256 um2 for each source. Their current error reaches the pair gates through the
+* follower gm, and at 64 um2 it was the largest share of the untrimmed offset. The W/L of each
+* source is that of the 4/2 units before, so Vdsat and the headroom under gp are kept.
+xmb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4  ; 1 uA from the bias block
+xmsp gp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16  ; 4 uA, wide for headroom under gp
+xmsn gn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16  ; 4 uA
 
 * FOLLOWERS
 xmfp vss fgp gp gp sky130_fd_pr__pfet_01v8_lvt w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58  ; 400 um2 for 0.54 mV sigma, short and wide for a low Vsg

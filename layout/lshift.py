@@ -43,9 +43,11 @@ FG_TAIL = {"fgp": 0.0, "fgn": 1.0}  # takes up the extra vss capacitance of the 
 FOLLOWER_W = 10.0
 FOLLOWER_L = 2.0
 SOURCE_W = 4.0
-SOURCE_L = 2.0
+SOURCE_L = 4.0
 WELL_GAP = 2.6  # diffusion to diffusion between separate wells
-SOURCE_PAIRS = "sp sn sp sn b sn sp sn sp".split()
+# One row of 4/4 units as wide as the MIM array, mirrored about its middle, so both sources and
+# the bias diode share one centroid.
+SOURCE_PAIRS = "sp sn sp sn sp sn sp sn b b sn sp sn sp sn sp sn sp".split()
 
 # TRIMS
 # Both trim columns are one drawing, the inn column a mirror image of the inp column about
@@ -827,21 +829,24 @@ def draw(layout):
                 dv.via_stack(cell, x_at, y1, x_at + 0.4, y2, "met2", "met3")
 
     # CURRENT SOURCES
-    centre_x = (followers[2][1]["diff"].left + followers[2][1]["diff"].right) / 2
     row_width = (2 * len(SOURCE_PAIRS) + 2) * (SOURCE_L + dv.SD) + dv.SD
     y_s = y_f - 13.0
-    drains, vdd_bus, gate_bar = draw_sources(cell, centre_x - row_width / 2, y_s)
+    # The row sits 2 um right of the array centre, so no drain riser meets a follower's source drop.
+    x_s = round((x_end - row_width) / 2 / 0.005) * 0.005 + 2.0
+    drains, vdd_bus, gate_bar = draw_sources(cell, x_s, y_s)
+    diode = []
     for pair, strap in zip(SOURCE_PAIRS, drains):
         if pair == "b":
             dv.via_stack(cell, strap.left, gate_bar.bottom, strap.right, gate_bar.top, "li1", "met1")
             dv.box(cell, "met1", strap.left, strap.top, strap.right, gate_bar.top)
-            dv.pin(cell, "met1", "ib", dv.box(cell, "met1", strap.left, strap.bottom,
-                                              strap.right, strap.top))
+            diode.append(strap)
             continue
         net = "gp" if pair == "sp" else "gn"
         y1, y2 = bus_y[net]
         dv.box(cell, "met1", strap.left, strap.top, strap.right, y2)
         dv.via_stack(cell, strap.left, y1, strap.right, y2, "met1", "met3")
+    dv.pin(cell, "met1", "ib", dv.box(cell, "met1", diode[0].left, diode[0].bottom,
+                                      diode[0].right, diode[0].top))
     dv.pin(cell, "met2", "vdd", dv.box(cell, "met2", vdd_bus.left, vdd_bus.bottom,
                                        vdd_bus.left + 2.0, vdd_bus.top))
 

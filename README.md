@@ -60,7 +60,7 @@ vfb_ls, and as bucor, with both on one net.
 | Cell | Holds |
 |---|---|
 | bucor_bias | ibias mirror, mode fingers switched at their gates, mode inverter, 0.5 µA for the offset trim in both modes |
-| bucor_lshift | two pfet_01v8_lvt followers (200/2) and the replica follower (50/2) in one array, dividers of 0.75 pF MIM units and 10 MΩ res_xhigh_po strips, ratio and capacitor trims |
+| bucor_lshift | two pfet_01v8_lvt followers (200/2) and the replica follower (50/2) in one array, their current sources (16 × 4/4 each), dividers of 0.75 pF MIM units and 10 MΩ res_xhigh_po strips, ratio and capacitor trims |
 | bucor_pair | nfet_01v8 pair (25/2) and replica device (12.5/2), tail 12 µA or 2.4 µA, replica tail at a quarter, vref divider, offset trim with its word select |
 | bucor_fbota | three-mirror OTA with lvt PMOS inputs, low-voltage cascoded mirrors and a 3 pF load on vfb |
 | bucor_fc | folded cascode into a cascoded NMOS mirror, 2 × 0.65 pF Cc into the cascode sources |
@@ -166,7 +166,7 @@ bucor_fc, bucor_out and bucor_bias stay schematics with estimated wire loads.
 
 | Cell | Size (µm) | Area (µm²) | Matching |
 |---|---|---|---|
-| bucor_lshift | 334.44 × 200.06 | 66,908 | MIM units in two rows of eight, every group common-centroid with dummies; 14 serpentine strips, one a 10 MΩ strip, both dividers interleaved with dummies; followers and replica follower as P N R N P; the two trim columns drawn as mirror images on either side of the MIM array |
+| bucor_lshift | 334.44 × 200.06 | 66,908 | MIM units in two rows of eight, every group common-centroid with dummies; 14 serpentine strips, one a 10 MΩ strip, both dividers interleaved with dummies; followers and replica follower as P N R N P; both follower sources and the bias diode in one row of 4/4 units, interleaved in pairs and mirrored about its middle; the two trim columns drawn as mirror images on either side of the MIM array |
 | bucor_pair | 160.98 × 142.86 | 22,997 | pair and replica device as D M1 M2 R M2 M1 D in a ring of substrate taps; tail and replica-tail units interleaved on one centroid; offset trim strips and bypass MIMs mirrored about the pair axis, current units in rows of sixteen with dummies, each weight of both sides in one pair of rows |
 | bucor_fbota | 50.73 × 62.68 | 3,179 | input pair as D AABBBBAA D; mirror rows of equal fingers |
 
