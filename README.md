@@ -336,16 +336,30 @@ At tt and 1.8 V, averaged over the settled window of the supply bench. Run: `sig
 
 <!-- end of supply -->
 
+In low power the buffer must stay within 22.5 µA less the 0.2 µA kept for a bias-good detector.
+The cut that reaches it is in the output stage: its stacks run 8:1 between the modes (2 µA and
+0.25 µA), which puts the low-power quiescent current near 2 µA and takes bucor_out from 5.5 µA to
+about 3.2 µA. It put the low-power gain at ff_hot and VDD − 0.2 V at risk, because the output PMOS
+then leaves less Vsg for the top source and cascode under pg, and the output PMOS at L = 1.5 µm
+restores it (failure notes, local loops). The cuts still open, with the rows each one risks:
+
+| Cut | Saves in low power | Risks |
+|---|---|---|
+| offset trim's current line at a lower unit current (2.73 µA in both modes now) | about 1.1 µA at half the unit current (286 units of 7.8 nA) | noise at 100 kHz, because the same 0.42 mV step then needs a longer strip |
+| bucor_fbota's low-power current (5.2 µA against 1.5 µA budgeted) | a few µA | settle_lp and settle_fall_lp at ss_cold, the 49 µs tail that raised it |
+| the extra branches of the bias chains of bucor_fc and bucor_out | at most 0.8 µA | the cascode and stack bias at the corners |
+
 ## Mode controller
 
 bucor_ctrl (logic/bucor_ctrl.sv) drives fast from the ADC's burst requests on the ADC clock
-(50 ns). It synchronises burst_req in two stages, raises fast, and raises ready FAST_CYCLES = 24
+(50 ns). It synchronises burst_req in two stages, raises fast, and raises ready FAST_CYCLES = 41
 clocks later. When the request falls it drops ready a cycle ahead of fast and raises it again
-LP_CYCLES = 55 clocks after fast has fallen, and after reset too. ready therefore means that the
+LP_CYCLES = 63 clocks after fast has fallen, and after reset too. ready therefore means that the
 buffer has settled in the mode that fast shows, and the ADC takes burst samples only with fast and
-ready both high. Both counts are the worst figures of the modeswitch bench (0.773 µs and 1.817 µs
-at ss_hot, CI run of commit b22bfe9, extracted core) with 50 % margin. With the trims drawn the CI run
-of commit 23c7eca gave 0.740 µs and 1.783 µs, inside both counts. logic/README.md gives its ports, its testbench and its flow.
+ready both high. Both counts are the worst figures of the modeswitch bench with 50 % margin, 1.361 µs
+and 2.069 µs at ss_hot (`signoff sim signoff/bucor.toml modeswitch` of 2026-12-26 on the netlists of
+commit 7f99bff, extracted core). They were 24 and 55 before the local loops were damped, and the
+failure notes give the cause. logic/README.md gives its ports, its testbench and its flow.
 
 | Bench | What it does |
 |---|---|
