@@ -1,7 +1,7 @@
 .subckt bucor_out pg ng out ib vdd vss
 
 * OUTPUT DEVICES
-xmpo out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 mult=14 m=14  ; 16 uA quiescent, seven times mrp1; L = 1.5 keeps Vsg near 0.3 V in low power at ff_hot for the top source and cascode under pg
+xmpo out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 mult=14 m=14  ; 16 uA quiescent, seven times mrp1; L = 1.5 keeps 0.26 V of Vsg in low power at ff_hot for the top source and cascode under pg
 xmno out ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=14 m=14  ; 16 uA quiescent, seven times mrn1
 
 * CLASS-AB CONTROL
