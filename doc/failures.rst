@@ -496,3 +496,52 @@ d43e5af (2026-12-26):
   within 0.02 us and 0.01 mV of the CI run of commit 23c7eca.
 - The floating gates keep 321.41 fF and 321.37 fF of extracted wiring, and
   ``signoff run signoff/bucor_lshift.toml`` passes.
+
+Untrimmed offset led by the follower sources
+--------------------------------------------
+
+``make offset-shares`` on the netlists of commit 4ae3815 gave bucor_lshift the
+largest share of the untrimmed offset at tt, 3.51 to 3.90 mV of sigma at the
+input in the fast mode and 2.75 to 3.22 mV in low power. With mismatch in every
+block the figures were 5.62 to 5.97 mV and 5.14 to 5.53 mV. Most of the share
+came from the follower current sources, eight 4/2 units (64 um2) each. By our
+estimate their 1 mV of Vth sigma is 2 % of current, which the follower's gm
+turns into 0.8 mV at the pair gate and about 2.7 mV at the input, against
+1.8 mV from the followers themselves.
+
+Fix: each source is sixteen 4/4 units and the bias diode four, four times the
+area at the same W/L, so Vdsat and the headroom under gp stay where they were.
+The 36 fingers and two dummies form one row as wide as the MIM array, the pairs
+of both sources alternating and mirrored about the diode in the middle. The
+cell keeps its outline, and the floating gates keep 321.41 fF and 321.37 fF of
+extracted wiring. ``signoff run signoff/bucor_lshift.toml`` passes. The runs
+on the netlists of commit dd4afcd, against the figures before:
+
+=======================================  ===================  ===================
+Run                                      Before               After
+=======================================  ===================  ===================
+offset-shares, bucor_lshift, fast        3.51 to 3.90 mV      2.25 to 3.03 mV
+offset-shares, bucor_lshift, low power   2.75 to 3.22 mV      2.14 to 2.85 mV
+offset-shares, every block, fast         5.62 to 5.97 mV      3.93 to 4.27 mV
+offset-shares, every block, low power    5.14 to 5.53 mV      4.05 to 4.45 mV
+modeswitch at ss_hot, to_fast_us         0.74 us              0.76 us
+modeswitch at ss_hot, to_lp_us           1.78 us              1.79 us
+step at ss_cold, settle_fast             1.44 us              1.40 us
+step at ss_cold, settle_lp               2.95 us              2.93 us
+=======================================  ===================  ===================
+
+Only the draws of bucor_lshift changed, so the other shares are those of the
+run before. The root-sum-square of the three shares fell from 4.9 to 5.2 mV
+to 4.1 to 4.6 mV in the fast mode and from 4.6 to 4.9 mV to 4.2 to 4.6 mV in
+low power. The all-block sigma fell further, because in the new draws the share
+of bucor_lshift anticorrelates with that of bucor_fc (r of -0.22 to -0.35).
+
+The sources load ib with four times the gate area. The mode switch stays within
+the 0.8 us and 1.83 us that the controller's counts allow with their 50 %
+margin. At ss_cold in the fast mode with the input at 1.52 V, where gp is
+highest, each source keeps 0.366 V across it against a Vdsat of 0.086 V (0.366 V
+and 0.087 V before), and 0.418 V against 0.053 V in low power. These come from
+the operating point of the track deck with the input held at 0.1 V, VDD/2 and
+VDD - 0.1 V. ``signoff sim signoff/bucor.toml gmsweep --corner ss_cold`` gave
+0.137 % (0.136 % before), and track at ss_cold and ff_hot moved no figure by
+more than 0.002 mV, the largest being 3.88 mV at ff_hot in low power.

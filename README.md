@@ -269,25 +269,25 @@ dwells and search (benches/offset.sp) run in steps of up to 5 µs, and a record 
 rails is run once more with 0.2 µs steps, which no run of the CI run above needed.
 
 The untrimmed offset splits by block as below, from `make offset-shares` of 2026-12-26 on the
-netlists of commit 4ae3815 (tt, 30 samples in each mode, σ from the lowest to the highest of the
+netlists of commit dd4afcd (tt, 30 samples in each mode, σ from the lowest to the highest of the
 five levels).
 
 | Mismatch in | σ, fast (mV) | σ, low power (mV) |
 |---|---|---|
-| bucor_lshift | 3.51 to 3.90 | 2.75 to 3.22 |
+| bucor_lshift | 2.25 to 3.03 | 2.14 to 2.85 |
 | bucor_fc | 2.87 | 3.01 to 3.02 |
 | bucor_pair | 1.97 | 2.06 |
 | bucor_bias, bucor_fbota, bucor_out | under 0.05 | under 0.05 |
-| every block | 5.62 to 5.97 | 5.14 to 5.53 |
+| every block | 3.93 to 4.27 | 4.05 to 4.45 |
 
 The share of bucor_lshift is least at mid-scale and grows towards either end, where the divider
-ratios add theirs. With mismatch everywhere the run gives the offset rows at tt of the CI run of
-commit 23c7eca (−18.4 mV at level 0 in the fast mode). Each sample's deviation from the mean is
-the sum of its single-block deviations within 0.08 mV rms in the fast mode and 0.14 mV in low
-power. The root-sum-square of the blocks' σ is 0.87 to 0.92 of the whole, because in these 30
-draws the share of bucor_pair happens to correlate with that of bucor_fc (r of 0.25 to 0.28) and,
-towards 0.1 V, with that of bucor_lshift (up to 0.30), against a standard error of 0.19 for
-independent draws.
+ratios add theirs. Each sample's deviation from the mean is the sum of its single-block deviations
+within 0.08 mV rms in the fast mode and 0.15 mV in low power. The root-sum-square of the blocks' σ
+is 1.00 to 1.08 of the whole, because in these 30 draws the share of bucor_lshift happens to
+anticorrelate with that of bucor_fc (r of −0.22 to −0.35), while those of bucor_pair and bucor_fc
+correlate (r of 0.25 to 0.28), against a standard error of 0.19 for independent draws. The offset
+rows in the table above come from a CI run before the follower sources were enlarged. The note
+“Untrimmed offset led by the follower sources” in Design failures gives both runs.
 
 The offset trim's strip and its bypass MIM put a doublet near 2.8 MHz in front of each pair gate.
 Above it the gate follows its follower through the MIM divided by the gate's own 0.3 pF, which
