@@ -23,26 +23,26 @@ xmt2 dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 * Hand figures at tt, out at 0.2 V, fast mode (low power in brackets). Each Cc closes a local
 * loop through its cascode and output device: ws = gm/C at the cascode source and
 * wL = gm_out Cc / (C_gate CL) with CL = 2.8 pF. The single-loop damping 0.5 sqrt(ws/wL) gives
-* 0.27 (PMOS side) and 0.32 (NMOS side); the local bench measures both loops together.
-xmpc1 pg bpc dp vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 78 (19) uS on 1.1 pF at dp, ws = 11 (2.8) MHz; standard Vt keeps its gain with 0.2 V at ff_hot
+* 0.24 (PMOS side) and 0.35 (NMOS side); the local bench measures both loops together.
+xmpc1 pg bpc dp vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 78 (19) uS on 1.2 pF at dp, ws = 10 (2.5) MHz; standard Vt keeps its gain with 0.2 V at ff_hot
 xmpc2 nd bpc dn vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; mirror branch
-xmnc1 ng bnc ns1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; weak inversion, 132 (29) uS on 0.47 pF at ns1, ws = 45 (9.7) MHz
+xmnc1 ng bnc ns1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; weak inversion, 132 (29) uS on 0.43 pF at ns1, ws = 49 (11) MHz
 xmnc2 nd bnc ns2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; mirror branch
 
 * MIRROR
-* The resistors set the current, so the small mirror devices keep their matching and the
-* mirror pole at nd sits near 35 MHz instead of 16 MHz.
-xmnm1 ns1 nd sm1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 6 uA, 0.03 pF at ns1
-xmnm2 ns2 nd sm2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 6 uA
+* The resistors set the current in fast mode, so the mirror devices can be small and the mirror
+* pole at nd sits near 25 MHz instead of 16 MHz.
+xmnm1 ns1 nd sm1 vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 6 uA; 18 um2 for the low-power mode, where the resistor drops only 20 mV
+xmnm2 ns2 nd sm2 vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 6 uA
 xrm1 sm1 vss vss sky130_fd_pr__res_high_po w=2 l=100  ; 16.6 kohm, 0.1 V at 6 uA
 xrm2 sm2 vss vss sky130_fd_pr__res_high_po w=2 l=100
 
 * COMPENSATION
 * Cc returns into the cascode sources, so no right-half-plane zero appears in either mode.
-* Two thirds of it go to the PMOS side, where the split gave the best damping and phase margin
-* together (failure notes, local loops).
-xccp dp out sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25  ; 0.75 pF, wL = 115 (28) uS x 0.75 pF / (0.13 pF x CL) = 38 (9) MHz
-xccn ns1 out sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1  ; 0.35 pF, wL = 287 (48) uS x 0.35 pF / (0.05 pF x CL) = 112 (19) MHz
+* Three quarters of it go to the PMOS side, where the split gave the best damping and phase
+* margin together (failure notes, local loops).
+xccp dp out sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5  ; 0.85 pF, wL = 115 (28) uS x 0.85 pF / (0.13 pF x CL) = 43 (10) MHz
+xccn ns1 out sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  ; 0.30 pF, wL = 287 (48) uS x 0.30 pF / (0.05 pF x CL) = 98 (16) MHz
 
 * WIRING
 cw_pg pg vss 10f

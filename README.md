@@ -63,7 +63,7 @@ vfb_ls, and as bucor, with both on one net.
 | bucor_lshift | two pfet_01v8_lvt followers (200/2) and the replica follower (50/2) in one array, their current sources (16 × 4/4 each), dividers of 0.75 pF MIM units and 10 MΩ res_xhigh_po strips, ratio and capacitor trims |
 | bucor_pair | nfet_01v8 pair (25/2) and replica device (12.5/2), tail 12 µA or 2.4 µA, replica tail at a quarter, vref divider, offset trim with its word select |
 | bucor_fbota | three-mirror OTA with lvt PMOS inputs, low-voltage cascoded mirrors and a 3 pF load on vfb |
-| bucor_fc | folded cascode (top sources 4/4), standard-Vt PMOS cascodes and lvt NMOS cascodes in weak inversion, their gates held by 0.5 pF MIMs, an NMOS mirror of 8/1 over 16.6 kΩ of res_high_po, Cc of 0.75 pF into dp and 0.35 pF into ns1 |
+| bucor_fc | folded cascode (top sources 4/4), standard-Vt PMOS cascodes and lvt NMOS cascodes in weak inversion, their gates held by 0.5 pF MIMs, an NMOS mirror of 12/1.5 over 16.6 kΩ of res_high_po, Cc of 0.85 pF into dp and 0.30 pF into ns1 |
 | bucor_out | lvt output devices (PMOS 16.8/1.5, NMOS 14/0.5), floating class-AB pair and its two translinear stacks |
 
 ## Trim
