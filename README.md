@@ -269,25 +269,31 @@ dwells and search (benches/offset.sp) run in steps of up to 5 µs, and a record 
 rails is run once more with 0.2 µs steps, which no run of the CI run above needed.
 
 The untrimmed offset splits by block as below, from `make offset-shares` of 2026-12-26 on the
-netlists of commit dd4afcd (tt, 30 samples in each mode, σ from the lowest to the highest of the
-five levels).
+netlists of commit 8fd45bd (tt, 30 samples in each mode, σ from the lowest to the highest of the
+five levels, and the mean of the whole at its largest).
 
 | Mismatch in | σ, fast (mV) | σ, low power (mV) |
 |---|---|---|
-| bucor_lshift | 2.25 to 3.03 | 2.14 to 2.85 |
-| bucor_fc | 2.87 | 3.01 to 3.02 |
-| bucor_pair | 1.97 | 2.06 |
-| bucor_bias, bucor_fbota, bucor_out | under 0.05 | under 0.05 |
-| every block | 3.93 to 4.27 | 4.05 to 4.45 |
+| bucor_lshift | 3.04 to 3.82 | 2.92 to 3.67 |
+| bucor_pair | 2.47 | 2.55 |
+| bucor_fc | 1.77 | 2.73 |
+| bucor_bias, bucor_fbota, bucor_out | under 0.07 | under 0.07 |
+| every block | 4.66 to 5.12, mean up to +0.51 | 4.88 to 5.42, mean up to +1.23 |
 
 The share of bucor_lshift is least at mid-scale and grows towards either end, where the divider
 ratios add theirs. Each sample's deviation from the mean is the sum of its single-block deviations
-within 0.08 mV rms in the fast mode and 0.15 mV in low power. The root-sum-square of the blocks' σ
-is 1.00 to 1.08 of the whole, because in these 30 draws the share of bucor_lshift happens to
-anticorrelate with that of bucor_fc (r of −0.22 to −0.35), while those of bucor_pair and bucor_fc
-correlate (r of 0.25 to 0.28), against a standard error of 0.19 for independent draws. The offset
-rows in the table above come from a CI run before the follower sources were enlarged. The note
-“Untrimmed offset led by the follower sources” in Design failures gives both runs.
+within 0.05 mV rms in the fast mode and 0.18 mV in low power, and the root-sum-square of the
+blocks' σ is 0.92 to 1.01 of the whole. The kit draws every device's mismatch in the order of the
+netlist, so a device added in one leaf gives every leaf after it other draws. A block's σ from 30
+samples has a standard error near 13 %, and shares from runs on different netlists differ by that
+much without any change in the block. The cuts, each recorded in the failure notes, were:
+
+- bucor_lshift, the largest: the follower current sources at four times the area (16 × 4/4
+  each), which took its share from 3.51 to 3.90 mV to 2.25 to 3.03 mV in the fast mode on the same
+  draws (netlists of commit dd4afcd).
+- bucor_fc: the top sources at L = 4 µm and the NMOS mirror over 16.6 kΩ, which took its share
+  from 2.87 mV to 1.77 mV in the fast mode. In low power the resistor drops only 20 mV and the
+  share stays near 2.7 mV, set by the top sources in weak inversion.
 
 The offset trim's strip and its bypass MIM put a doublet near 2.8 MHz in front of each pair gate.
 Above it the gate follows its follower through the MIM divided by the gate's own 0.3 pF, which
