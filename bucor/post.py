@@ -68,25 +68,36 @@ def track(folder, options):
     return [("err_mv", 1000 * worst)]
 
 
-def loop(folder, options):
-    voltage_run = read_table(folder / f"{options.bench}_v.txt", LEAST_FREQUENCIES)
-    current_run = read_table(folder / f"{options.bench}_i.txt", LEAST_FREQUENCIES)
-    frequency = voltage_run.real("frequency")
-    other = current_run.real("frequency")
-    if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-6, atol=0):
-        raise MeasurementError(f"{voltage_run.path.name} and {current_run.path.name} have different frequencies")
+def probe_columns(table):
+    """The names of the node and probe columns, v(x...) and i(vt...), of one run of a Tian probe."""
+    node = [name for name in table.names if re.fullmatch(r"v\(x\d*\)", name)]
+    probe = [name for name in table.names if re.fullmatch(r"i\(vt\d*\)", name)]
+    if len(node) != 1 or len(probe) != 1:
+        raise MeasurementError(f"{table.path.name} must hold one column v(x...) and one i(vt...), "
+                               f"it holds {len(node)} and {len(probe)}")
+    return node + probe
 
-    suffixes = levels(voltage_run, ["x"])
-    if levels(current_run, ["x"]) != suffixes:
-        raise MeasurementError(f"{voltage_run.path.name} and {current_run.path.name} have different levels")
+
+def loop(folder, options):
+    if options.levels is None:
+        raise MeasurementError(f"{options.bench} needs --levels, the number of levels that its deck runs")
     figures = []
-    for k in suffixes:
-        gain = measure.tian_loop_gain(voltage_run.complex(f"v(x{k})"), voltage_run.complex(f"i(vt{k})"),
-                                      current_run.complex(f"v(x{k})"), current_run.complex(f"i(vt{k})"))
+    for k in range(options.levels):
+        voltage_run = read_table(folder / f"{options.bench}_v{k}.txt", LEAST_FREQUENCIES)
+        current_run = read_table(folder / f"{options.bench}_i{k}.txt", LEAST_FREQUENCIES)
+        frequency = voltage_run.real("frequency")
+        other = current_run.real("frequency")
+        if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-6, atol=0):
+            raise MeasurementError(f"{voltage_run.path.name} and {current_run.path.name} have different frequencies")
+        node, probe = probe_columns(voltage_run)
+        if probe_columns(current_run) != [node, probe]:
+            raise MeasurementError(f"{voltage_run.path.name} and {current_run.path.name} have different columns")
+        gain = measure.tian_loop_gain(voltage_run.complex(node), voltage_run.complex(probe),
+                                      current_run.complex(node), current_run.complex(probe))
         try:
             figures.append(measure.loop_figures(frequency, gain))
         except MeasurementError as error:
-            raise MeasurementError(f"level {k or 'one'}: {error}") from None
+            raise MeasurementError(f"level {k}: {error}") from None
     gbw, margin, gain_db = (min(column) for column in zip(*figures))
     return [("gbw_mhz", gbw / 1e6), ("pm_deg", margin), ("dc_gain_db", gain_db)]
 
@@ -303,9 +314,18 @@ def positive(text):
     return value
 
 
+def count(text):
+    value = int(text)
+    if value < 1:
+        raise ValueError(text)
+    return value
+
+
 def bench_figures(options):
     if options.band_mv is not None and options.bench != "step":
         raise MeasurementError("--band-mv applies to the step bench only")
+    if options.levels is not None and options.bench not in ("loop", "gmloop"):
+        raise MeasurementError("--levels applies to the loop and gmloop benches only")
     folder = options.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("no run folder: give --dir or set SIGNOFF_DIR")
@@ -321,6 +341,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=positive, help="supply in V where the files have no v(vdd)")
     parser.add_argument("--band-mv", type=positive, help="settling band of step in mV (default: 0.1 %% of the step)")
+    parser.add_argument("--levels", type=count,
+                        help="levels of loop and gmloop, each in its own files BENCH_vK.txt and BENCH_iK.txt")
     options = parser.parse_args(argv)
     return measure.report(f"post {options.bench}", lambda: bench_figures(options))
 

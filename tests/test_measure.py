@@ -126,10 +126,10 @@ def test_tian_of_a_bilateral_two_port_in_either_orientation():
         assert measure.tian_loop_gain(*two_port_probe(y[::-1, ::-1])) == pytest.approx(expected, rel=1e-9)
 
 
-def case_loop():
+def case_loop(k):
     parameters = deck_parameters(CASES / "tian" / "loop.sp")
-    voltage_run = read_table(CASES / "tian" / "loop_v.txt")
-    current_run = read_table(CASES / "tian" / "loop_i.txt")
+    voltage_run = read_table(CASES / "tian" / f"loop_v{k}.txt")
+    current_run = read_table(CASES / "tian" / f"loop_i{k}.txt")
     return parameters, voltage_run, current_run
 
 
@@ -147,7 +147,7 @@ def analytic_loop(parameters, k):
 
 @pytest.mark.parametrize("k", ["0", "1"])
 def test_tian_matches_the_ideal_loop_run_in_ngspice(k):
-    parameters, voltage_run, current_run = case_loop()
+    parameters, voltage_run, current_run = case_loop(k)
     frequency = voltage_run.real("frequency")
     measured = measure.tian_loop_gain(voltage_run.complex(f"v(x{k})"), voltage_run.complex(f"i(vt{k})"),
                                       current_run.complex(f"v(x{k})"), current_run.complex(f"i(vt{k})"))
@@ -162,7 +162,7 @@ def test_tian_matches_the_ideal_loop_run_in_ngspice(k):
 
 @pytest.mark.parametrize("k", ["0", "1"])
 def test_loop_figures_of_the_ideal_loop(k):
-    parameters, voltage_run, current_run = case_loop()
+    parameters, voltage_run, current_run = case_loop(k)
     gain = analytic_loop(parameters, k)
     crossing = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e9)
     margin = 180 + math.degrees(np.angle(gain(crossing)))
@@ -435,7 +435,7 @@ def test_pole_damping_refuses(frequency, impedance, reason):
 # CASES REPRODUCED
 
 @pytest.mark.parametrize("case, deck, outputs", [
-    ("tian", "loop.sp", ["loop_v.txt", "loop_i.txt"]),
+    ("tian", "loop.sp", ["loop_v0.txt", "loop_v1.txt", "loop_i0.txt", "loop_i1.txt"]),
     ("step", "step.sp", ["step.txt", "step_ref.txt"]),
     ("offset", "offset.sp", ["offset.ascii", "runaway.ascii"]),
     ("local", "local.sp", ["local_out.txt", "local_dp.txt", "local_ns1.txt", "local_pg.txt", "local_ng.txt"]),

@@ -65,12 +65,9 @@ def track_files(folder, amplitudes, start=5e-6, supply=True):
 
 def loop_files(folder, swap=False):
     for run_name in ("v", "i"):
-        text = (CASES / "tian" / f"loop_{run_name}.txt").read_text()
-        if swap:
-            header, rest = text.split("\n", 1)
-            header = header.replace("0)", "@)").replace("1)", "0)").replace("@)", "1)")
-            text = header + "\n" + rest
-        (folder / f"loop_{run_name}.txt").write_text(text)
+        for k in (0, 1):
+            level = 1 - k if swap else k
+            shutil.copy(CASES / "tian" / f"loop_{run_name}{k}.txt", folder / f"loop_{run_name}{level}.txt")
 
 
 def step_files(folder, tau_rise=0.5e-6, tau_fall=1.2e-6):
@@ -197,7 +194,7 @@ def test_track_level_with_a_missing_column(capsys, tmp_path):
 
 def test_loop_of_the_ideal_loops(capsys, tmp_path):
     loop_files(tmp_path)
-    found = passed(capsys, "loop", "--dir", tmp_path)
+    found = passed(capsys, "loop", "--dir", tmp_path, "--levels", 2)
     # level 0 has the lower GBW and gain, level 1 the lower phase margin
     assert found == {"gbw_mhz": pytest.approx(1.2461, rel=0.01), "pm_deg": pytest.approx(37.55, abs=0.5),
                      "dc_gain_db": pytest.approx(62.498, abs=0.01)}
@@ -205,24 +202,45 @@ def test_loop_of_the_ideal_loops(capsys, tmp_path):
 
 def test_loop_levels_swapped(capsys, tmp_path):
     loop_files(tmp_path)
-    plain = passed(capsys, "loop", "--dir", tmp_path)
+    plain = passed(capsys, "loop", "--dir", tmp_path, "--levels", 2)
     loop_files(tmp_path, swap=True)
-    assert passed(capsys, "loop", "--dir", tmp_path) == plain
+    assert passed(capsys, "loop", "--dir", tmp_path, "--levels", 2) == plain
+
+
+def test_loop_needs_every_level(capsys, tmp_path):
+    loop_files(tmp_path)
+    assert "--levels" in refused(capsys, "loop", "--dir", tmp_path)
+    assert "loop_v2.txt" in refused(capsys, "loop", "--dir", tmp_path, "--levels", 3)
+    assert passed(capsys, "loop", "--dir", tmp_path, "--levels", 1)["pm_deg"] > 37.55 + 1
+
+
+def test_loop_files_hold_one_probe(capsys, tmp_path):
+    loop_files(tmp_path)
+    lines = (tmp_path / "loop_v1.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("i(vt1)", "v(x2)")
+    (tmp_path / "loop_v1.txt").write_text("\n".join(lines) + "\n")
+    assert "one column v(x...)" in refused(capsys, "loop", "--dir", tmp_path, "--levels", 2)
+
+
+def test_levels_only_for_the_loops(capsys, tmp_path):
+    step_files(tmp_path)
+    assert "--levels" in refused(capsys, "step", "--dir", tmp_path, "--levels", 2)
 
 
 def test_gmloop_reads_its_own_files(capsys, tmp_path):
     loop_files(tmp_path)
-    refused(capsys, "gmloop", "--dir", tmp_path)
+    refused(capsys, "gmloop", "--dir", tmp_path, "--levels", 2)
     for run_name in ("v", "i"):
-        (tmp_path / f"loop_{run_name}.txt").rename(tmp_path / f"gmloop_{run_name}.txt")
-    assert passed(capsys, "gmloop", "--dir", tmp_path)["pm_deg"] == pytest.approx(37.55, abs=0.5)
+        for k in (0, 1):
+            (tmp_path / f"loop_{run_name}{k}.txt").rename(tmp_path / f"gmloop_{run_name}{k}.txt")
+    assert passed(capsys, "gmloop", "--dir", tmp_path, "--levels", 2)["pm_deg"] == pytest.approx(37.55, abs=0.5)
 
 
 def test_loop_runs_must_share_frequencies(capsys, tmp_path):
     loop_files(tmp_path)
-    lines = (tmp_path / "loop_i.txt").read_text().splitlines()
-    (tmp_path / "loop_i.txt").write_text("\n".join(lines[:-1]) + "\n")
-    assert "different frequencies" in refused(capsys, "loop", "--dir", tmp_path)
+    lines = (tmp_path / "loop_i1.txt").read_text().splitlines()
+    (tmp_path / "loop_i1.txt").write_text("\n".join(lines[:-1]) + "\n")
+    assert "different frequencies" in refused(capsys, "loop", "--dir", tmp_path, "--levels", 2)
 
 
 def test_loop_with_positive_feedback(capsys, tmp_path):
@@ -231,9 +249,9 @@ def test_loop_with_positive_feedback(capsys, tmp_path):
     gain = -1e3 / (1 + s / (2 * np.pi * 1e3))
     # probe quantities of a unilateral loop with equal impedance on both sides, where T = a / 2
     a = 2 * gain
-    write_table(tmp_path / "loop_v.txt", {"frequency": frequency, "v(x0)": -1 / (a + 2), "i(vt0)": -1 / (a + 2)})
-    write_table(tmp_path / "loop_i.txt", {"frequency": frequency, "v(x0)": 1 / (a + 2), "i(vt0)": -(a + 1) / (a + 2)})
-    assert "not near 0" in refused(capsys, "loop", "--dir", tmp_path)
+    write_table(tmp_path / "loop_v0.txt", {"frequency": frequency, "v(x)": -1 / (a + 2), "i(vt)": -1 / (a + 2)})
+    write_table(tmp_path / "loop_i0.txt", {"frequency": frequency, "v(x)": 1 / (a + 2), "i(vt)": -(a + 1) / (a + 2)})
+    assert "not near 0" in refused(capsys, "loop", "--dir", tmp_path, "--levels", 1)
 
 
 # STEP
@@ -484,24 +502,25 @@ def remove(path, name):
 
 
 BENCH_FILES = {
-    "track": (lambda folder: track_files(folder, [0.004, 0.002]), "track.txt", "v(out0)"),
-    "loop": (loop_files, "loop_i.txt", "i(vt1)"),
-    "step": (step_files, "step.txt", "v(out)"),
-    "gmsweep": (gmsweep_files, "gmsweep.txt", "gm"),
-    "modeswitch": (lambda folder: mode_files(folder, [(1e-6, 1e-6), (1e-6, 1e-6)]), "modeswitch.txt", "v(vcsref1)"),
-    "startup": (lambda folder: startup_files(folder, [(0.001, 0.001)]), "startup.txt", "v(vcs0)"),
-    "local": (local_files, "local_dp.txt", "z1"),
+    "track": (lambda folder: track_files(folder, [0.004, 0.002]), "track.txt", "v(out0)", []),
+    "loop": (loop_files, "loop_i1.txt", "i(vt1)", ["--levels", 2]),
+    "step": (step_files, "step.txt", "v(out)", []),
+    "gmsweep": (gmsweep_files, "gmsweep.txt", "gm", []),
+    "modeswitch": (lambda folder: mode_files(folder, [(1e-6, 1e-6), (1e-6, 1e-6)]), "modeswitch.txt", "v(vcsref1)",
+                   []),
+    "startup": (lambda folder: startup_files(folder, [(0.001, 0.001)]), "startup.txt", "v(vcs0)", []),
+    "local": (local_files, "local_dp.txt", "z1", []),
 }
 
 
 @pytest.mark.parametrize("bench", sorted(BENCH_FILES))
 @pytest.mark.parametrize("damage", [remove, drop_column, insert_text, put_nan, cut_rows])
 def test_broken_inputs_give_no_figure(capsys, tmp_path, bench, damage):
-    make, name, column = BENCH_FILES[bench]
+    make, name, column, options = BENCH_FILES[bench]
     make(tmp_path)
-    assert passed(capsys, bench, "--dir", tmp_path)
+    assert passed(capsys, bench, "--dir", tmp_path, *options)
     damage(tmp_path / name, column)
-    refused(capsys, bench, "--dir", tmp_path)
+    refused(capsys, bench, "--dir", tmp_path, *options)
 
 
 @pytest.mark.parametrize("name", ["track_start.txt", "step_ref.txt"])

@@ -17,12 +17,12 @@ def write(path, text):
 # WRDATA TABLES
 
 def test_ac_file_pairs_columns_into_complex_vectors():
-    table = read_table(CASES / "tian" / "loop_v.txt")
-    assert table.names == ["frequency", "v(x0)", "i(vt0)", "v(x1)", "i(vt1)"]
+    table = read_table(CASES / "tian" / "loop_v1.txt")
+    assert table.names == ["frequency", "v(x1)", "i(vt1)"]
     assert len(table) == 50
     frequency = table.real("frequency")
     assert frequency[0] == pytest.approx(10.0) and frequency[-1] == pytest.approx(1e8)
-    assert np.iscomplexobj(table.complex("v(x0)"))
+    assert np.iscomplexobj(table.complex("v(x1)"))
     assert table.complex("i(vt1)")[0] == -4.99700040e-08 - 5.01095087e-10j
 
 

@@ -48,9 +48,9 @@ def loop_gain(spec, out, run):
     fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(5.2, 4.6), dpi=90, sharex=True)
     for fast, mode in MODES.items():
         folder = spec / "loop" / f"tt_fast_{fast}"
-        voltage, current = read_table(folder / "loop_v.txt"), read_table(folder / "loop_i.txt")
-        gain = tian_loop_gain(voltage.complex("v(x2)"), voltage.complex("i(vt2)"),
-                              current.complex("v(x2)"), current.complex("i(vt2)"))
+        voltage, current = read_table(folder / "loop_v2.txt"), read_table(folder / "loop_i2.txt")
+        gain = tian_loop_gain(voltage.complex("v(x)"), voltage.complex("i(vt)"),
+                              current.complex("v(x)"), current.complex("i(vt)"))
         frequency = voltage.scale
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=mode)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), label=mode)

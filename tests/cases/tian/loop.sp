@@ -42,12 +42,14 @@ rf21 fb1 0 {rf2}
 set wr_singlescale
 set wr_vecnames
 ac dec 7 10 100meg
-wrdata loop_v.txt v(x0) i(vt0) v(x1) i(vt1)
+wrdata loop_v0.txt v(x0) i(vt0)
+wrdata loop_v1.txt v(x1) i(vt1)
 alter @vt0[acmag]=0
 alter @vt1[acmag]=0
 alter @it0[acmag]=1
 alter @it1[acmag]=1
 ac dec 7 10 100meg
-wrdata loop_i.txt v(x0) i(vt0) v(x1) i(vt1)
+wrdata loop_i0.txt v(x0) i(vt0)
+wrdata loop_i1.txt v(x1) i(vt1)
 .endc
 .end
