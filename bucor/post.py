@@ -18,6 +18,7 @@ SEARCH_VDD = 1.8
 OFFSET_KEYS = ("vdd", "dwell", "search_high", "search_low", "dwell_high", "dwell_low", "search_retries",
                "dwell_retries")
 THD_HARMONICS = 10
+LEVEL_FILES = ("loop", "gmloop", "startup")
 
 
 # HELPERS
@@ -78,11 +79,15 @@ def probe_columns(table):
     return node + probe
 
 
-def loop(folder, options):
+def level_count(options):
     if options.levels is None:
         raise MeasurementError(f"{options.bench} needs --levels, the number of levels that its deck runs")
+    return options.levels
+
+
+def loop(folder, options):
     figures = []
-    for k in range(options.levels):
+    for k in range(level_count(options)):
         voltage_run = read_table(folder / f"{options.bench}_v{k}.txt", LEAST_FREQUENCIES)
         current_run = read_table(folder / f"{options.bench}_i{k}.txt", LEAST_FREQUENCIES)
         frequency = voltage_run.real("frequency")
@@ -209,11 +214,12 @@ def modeswitch(folder, options):
 
 
 def startup(folder, options):
-    table = transient(folder, "startup.txt")
-    suffixes = levels(table, ["inp", "out", "vcs", "vcsref"])
-    gmloop_error = max(abs(table.real(f"v(vcs{k})")[-1] - table.real(f"v(vcsref{k})")[-1]) for k in suffixes)
-    out_error = max(abs(table.real(f"v(out{k})")[-1] - table.real(f"v(inp{k})")[-1]) for k in suffixes)
-    return [("gmloop_err_mv", 1000 * gmloop_error), ("out_err_mv", 1000 * out_error)]
+    gmloop_error, out_error = [], []
+    for k in range(level_count(options)):
+        table = transient(folder, f"startup{k}.txt")
+        gmloop_error.append(abs(table.real("v(vcs)")[-1] - table.real("v(vcsref)")[-1]))
+        out_error.append(abs(table.real("v(out)")[-1] - table.real("v(inp)")[-1]))
+    return [("gmloop_err_mv", 1000 * max(gmloop_error)), ("out_err_mv", 1000 * max(out_error))]
 
 
 def local(folder, options):
@@ -324,8 +330,8 @@ def count(text):
 def bench_figures(options):
     if options.band_mv is not None and options.bench != "step":
         raise MeasurementError("--band-mv applies to the step bench only")
-    if options.levels is not None and options.bench not in ("loop", "gmloop"):
-        raise MeasurementError("--levels applies to the loop and gmloop benches only")
+    if options.levels is not None and options.bench not in LEVEL_FILES:
+        raise MeasurementError(f"--levels applies to the benches {', '.join(LEVEL_FILES)} only")
     folder = options.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("no run folder: give --dir or set SIGNOFF_DIR")
@@ -342,7 +348,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=positive, help="supply in V where the files have no v(vdd)")
     parser.add_argument("--band-mv", type=positive, help="settling band of step in mV (default: 0.1 %% of the step)")
     parser.add_argument("--levels", type=count,
-                        help="levels of loop and gmloop, each in its own files BENCH_vK.txt and BENCH_iK.txt")
+                        help=f"levels that {', '.join(LEVEL_FILES)} run one after another, each in files of its own")
     options = parser.parse_args(argv)
     return measure.report(f"post {options.bench}", lambda: bench_figures(options))
 

@@ -132,13 +132,12 @@ def mode_files(folder, taus, lp_floors=None):
 
 
 def startup_files(folder, errors):
-    t = uneven_time(100e-6, 200, seed=7)
-    columns = {"time": t, "v(vdd)": np.clip(t / 50e-6, 0, 1) * VDD}
     for k, (gmloop_error, out_error) in enumerate(errors):
+        t = uneven_time(100e-6, 200, seed=7 + k)
         settle = 1 - np.exp(-t / 4e-6)
-        columns |= {f"v(inp{k})": np.full_like(t, 0.9), f"v(out{k})": 0.9 * settle + out_error,
-                    f"v(vcs{k})": 0.6 * settle + gmloop_error, f"v(vcsref{k})": 0.6 * settle}
-    write_table(folder / "startup.txt", columns)
+        write_table(folder / f"startup{k}.txt", {
+            "time": t, "v(vdd)": np.clip(t / 50e-6, 0, 1) * VDD, "v(inp)": np.full_like(t, 0.9),
+            "v(out)": 0.9 * settle + out_error, "v(vcs)": 0.6 * settle + gmloop_error, "v(vcsref)": 0.6 * settle})
 
 
 def tank(frequency, damping, natural=16e6, resistance=1e3):
@@ -423,8 +422,14 @@ def test_modeswitch_unsettled_level(capsys, tmp_path, floors):
 @pytest.mark.parametrize("errors", [[(0.004, -0.002), (0.001, 0.007)], [(0.001, 0.007), (-0.004, -0.002)]])
 def test_startup_worst_level(capsys, tmp_path, errors):
     startup_files(tmp_path, errors)
-    found = passed(capsys, "startup", "--dir", tmp_path)
+    found = passed(capsys, "startup", "--dir", tmp_path, "--levels", 2)
     assert found == {"gmloop_err_mv": pytest.approx(4, abs=1e-3), "out_err_mv": pytest.approx(7, abs=1e-3)}
+
+
+def test_startup_needs_every_level(capsys, tmp_path):
+    startup_files(tmp_path, [(0.001, 0.001), (0.002, 0.003)])
+    assert "--levels" in refused(capsys, "startup", "--dir", tmp_path)
+    assert "startup2.txt" in refused(capsys, "startup", "--dir", tmp_path, "--levels", 3)
 
 
 # LOCAL LOOPS
@@ -508,7 +513,7 @@ BENCH_FILES = {
     "gmsweep": (gmsweep_files, "gmsweep.txt", "gm", []),
     "modeswitch": (lambda folder: mode_files(folder, [(1e-6, 1e-6), (1e-6, 1e-6)]), "modeswitch.txt", "v(vcsref1)",
                    []),
-    "startup": (lambda folder: startup_files(folder, [(0.001, 0.001)]), "startup.txt", "v(vcs0)", []),
+    "startup": (lambda folder: startup_files(folder, [(0.001, 0.001)]), "startup0.txt", "v(vcs)", ["--levels", 1]),
     "local": (local_files, "local_dp.txt", "z1", []),
 }
 
