@@ -4,6 +4,9 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param ibias=1u
 
+* KLU factors the matrix of three buffers faster than the default solver, to within rounding.
+.option klu
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -3,6 +3,9 @@
 .include benches/trim_pins.inc
 .param ibias=1u
 
+* KLU factors the matrix of three buffers faster than the default solver, to within rounding.
+.option klu
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
