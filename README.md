@@ -280,6 +280,14 @@ configurations and the sweeps). Newton, gmin and source stepping
 each left the physical branch of the kit's res_xhigh_po in a few of the 1,500 offset runs, with
 strips at 27 kV (doc/failures.rst). No bench holds a nodeset.
 
+An operating point costs far more per buffer when a deck holds several buffers: 3 s for one
+buffer, 15 s for three and 41 s for five (the loop deck at tt, ngspice's rusage, 2026-12-26, with
+other runs on the machine). The loop, gmloop and start-up benches therefore run one buffer level
+after level and write each level's files of their own, and `bucor.post` takes the number of levels
+with `--levels`. The local, burst and mode-switch benches keep their three buffers in one deck,
+because the buffers share the fast net, and factor with KLU, which gave the same figures to five
+digits at tt and ff_cold.
+
 The local loops that neither Tian probe breaks (Cc into the cascode sources around the output
 stage, and the floating class-AB control) are shown by the local bench: a small AC current into
 out, dp, ns1, pg and ng at three input levels, at the lowest stated ibias of 0.95 µA, gives the
