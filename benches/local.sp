@@ -9,8 +9,12 @@
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
+* Each buffer has a fast pin of its own, so no level's ac current reaches another through the
+* shared source.
 vfast fastsrc 0 {fast*vdd}
-rfast fastsrc fast 1k
+rfast0 fastsrc fast0 1k
+rfast1 fastsrc fast1 1k
+rfast2 fastsrc fast2 1k
 
 * LEVELS
 * Each level gets a small ac current into out, dp, ns1, pg and ng. Only one node
@@ -20,7 +24,7 @@ iib0 vdd ibias0 {ibias}
 rib0 vdd ibias0 100Meg
 vin0 insrc0 0 0.2
 rin0 insrc0 inp0 1k
-xdut0 inp0 out0 out0 fast ibias0
+xdut0 inp0 out0 out0 fast0 ibias0
 + ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 offset_fast0 offset_fast1 offset_fast2
 + offset_fast3 offset_fast4 offset_fast5 offset_fast6 offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4
 + offset_lp5 offset_lp6 vdd vss bucor
@@ -35,7 +39,7 @@ iib1 vdd ibias1 {ibias}
 rib1 vdd ibias1 100Meg
 vin1 insrc1 0 {vdd/2}
 rin1 insrc1 inp1 1k
-xdut1 inp1 out1 out1 fast ibias1
+xdut1 inp1 out1 out1 fast1 ibias1
 + ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 offset_fast0 offset_fast1 offset_fast2
 + offset_fast3 offset_fast4 offset_fast5 offset_fast6 offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4
 + offset_lp5 offset_lp6 vdd vss bucor
@@ -50,7 +54,7 @@ iib2 vdd ibias2 {ibias}
 rib2 vdd ibias2 100Meg
 vin2 insrc2 0 {vdd-0.2}
 rin2 insrc2 inp2 1k
-xdut2 inp2 out2 out2 fast ibias2
+xdut2 inp2 out2 out2 fast2 ibias2
 + ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 cap0 cap1 cap2 cap3 cap4 offset_fast0 offset_fast1 offset_fast2
 + offset_fast3 offset_fast4 offset_fast5 offset_fast6 offset_lp0 offset_lp1 offset_lp2 offset_lp3 offset_lp4
 + offset_lp5 offset_lp6 vdd vss bucor

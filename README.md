@@ -311,9 +311,9 @@ An operating point costs far more per buffer when a deck holds several buffers: 
 buffer, 15 s for three and 41 s for five (the loop deck at tt, ngspice's rusage, 2026-12-26, with
 other runs on the machine). The loop, gmloop and start-up benches therefore run one buffer level
 after level and write each level's files of their own, and `bucor.post` takes the number of levels
-with `--levels`. The local, burst and mode-switch benches keep their three buffers in one deck,
-because the buffers share the fast net, and factor with KLU, which gave the same figures to five
-digits at tt and ff_cold.
+with `--levels`. The burst and mode-switch benches keep their three buffers in one deck, because
+the buffers share the fast net, and the local bench keeps its three, each with a fast pin of its
+own. All three factor with KLU, which gave the same figures to five digits at tt and ff_cold.
 
 The local loops that neither Tian probe breaks (Cc into the cascode sources around the output
 stage, and the floating class-AB control) are shown by the local bench: a small AC current into
