@@ -294,15 +294,19 @@ def level_volts(level, vdd):
     return 0.1 + level * (vdd - 0.2)
 
 
-def dwell_offsets(dwells, vdd, tolerance=2e-3):
-    """Untrimmed and trimmed out - inp by level, from the ten (level volts, error) dwells in run order."""
-    expected = UNTRIMMED_LEVELS + TRIMMED_LEVELS
-    if len(dwells) != len(expected):
-        raise MeasurementError(f"{len(dwells)} dwells, {len(expected)} were expected")
-    for k, ((volts, _), level) in enumerate(zip(dwells, expected)):
+def check_dwells(dwells, levels, vdd, tolerance):
+    """Fail unless the (level volts, error) dwells sit at the given levels, in that order."""
+    if len(dwells) != len(levels):
+        raise MeasurementError(f"{len(dwells)} dwells, {len(levels)} were expected")
+    for k, ((volts, _), level) in enumerate(zip(dwells, levels)):
         if abs(volts - level_volts(level, vdd)) > tolerance:
             raise MeasurementError(f"dwell {k + 1} is at {volts:.4g} V, level {level:g} is "
                                    f"{level_volts(level, vdd):.4g} V")
+
+
+def dwell_offsets(dwells, vdd, tolerance=2e-3):
+    """Untrimmed and trimmed out - inp by level, from the ten (level volts, error) dwells in run order."""
+    check_dwells(dwells, UNTRIMMED_LEVELS + TRIMMED_LEVELS, vdd, tolerance)
     untrimmed = {level: error for level, (_, error) in zip(UNTRIMMED_LEVELS, dwells[:5])}
     trimmed = {level: error for level, (_, error) in zip(TRIMMED_LEVELS, dwells[5:])}
     return untrimmed, trimmed
@@ -310,12 +314,7 @@ def dwell_offsets(dwells, vdd, tolerance=2e-3):
 
 def untrimmed_offsets(dwells, vdd, tolerance=2e-3):
     """out - inp by level, from the five (level volts, error) dwells of the untrimmed levels in run order."""
-    if len(dwells) != len(UNTRIMMED_LEVELS):
-        raise MeasurementError(f"{len(dwells)} dwells, {len(UNTRIMMED_LEVELS)} were expected")
-    for k, ((volts, _), level) in enumerate(zip(dwells, UNTRIMMED_LEVELS)):
-        if abs(volts - level_volts(level, vdd)) > tolerance:
-            raise MeasurementError(f"dwell {k + 1} is at {volts:.4g} V, level {level:g} is "
-                                   f"{level_volts(level, vdd):.4g} V")
+    check_dwells(dwells, UNTRIMMED_LEVELS, vdd, tolerance)
     return {level: error for level, (_, error) in zip(UNTRIMMED_LEVELS, dwells)}
 
 

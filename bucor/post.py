@@ -134,18 +134,25 @@ def gmsweep(folder, options):
     return [("gm_var_pct", variation), ("gm_mid_us", middle * 1e6)]
 
 
-def offset(folder, options):
-    path = folder / "offset.txt"
+def dwell_record(folder, name, options, search=False):
+    """Path, entries and supply of an offset record whose nodes stayed inside the rails."""
+    path = folder / name
     entries = read_record(path)
     vdd = record_value(entries, "vdd", path)
     if options.vdd is not None and abs(options.vdd - vdd) > 1e-3:
-        raise MeasurementError(f"--vdd {options.vdd:g} disagrees with vdd = {vdd:g} V in offset.txt")
-    for phase, supply_volts in (("search", SEARCH_VDD), ("dwell", vdd)):
+        raise MeasurementError(f"--vdd {options.vdd:g} disagrees with vdd = {vdd:g} V in {name}")
+    phases = (("search", SEARCH_VDD), ("dwell", vdd)) if search else (("dwell", vdd),)
+    for phase, supply_volts in phases:
         high, low = record_value(entries, f"{phase}_high", path), record_value(entries, f"{phase}_low", path)
         beyond = measure.outside_rails([("highest node", high), ("lowest node", low)], supply_volts)
         if beyond:
             raise MeasurementError(f"false operating point in the {phase}: the {beyond[0][0]} is at "
                                    f"{beyond[0][1]:.4g} V, beyond the rails 0 V and {supply_volts:g} V")
+    return path, entries, vdd
+
+
+def offset(folder, options):
+    path, entries, vdd = dwell_record(folder, "offset.txt", options, search=True)
 
     rows = record_rows(entries, "dwell", path, skip=1)
     if any(len(row) != 2 for row in rows):
@@ -175,16 +182,7 @@ def offset(folder, options):
 
 
 def untrimmed(folder, options):
-    path = folder / "untrimmed.txt"
-    entries = read_record(path)
-    vdd = record_value(entries, "vdd", path)
-    if options.vdd is not None and abs(options.vdd - vdd) > 1e-3:
-        raise MeasurementError(f"--vdd {options.vdd:g} disagrees with vdd = {vdd:g} V in untrimmed.txt")
-    high, low = record_value(entries, "dwell_high", path), record_value(entries, "dwell_low", path)
-    beyond = measure.outside_rails([("highest node", high), ("lowest node", low)], vdd)
-    if beyond:
-        raise MeasurementError(f"false operating point: the {beyond[0][0]} is at {beyond[0][1]:.4g} V, "
-                               f"beyond the rails 0 V and {vdd:g} V")
+    path, entries, vdd = dwell_record(folder, "untrimmed.txt", options)
     unknown = sorted({key for key, _ in entries} - set(UNTRIMMED_KEYS))
     if unknown:
         raise MeasurementError(f"untrimmed.txt has a line '{unknown[0]}' that no figure reads")
