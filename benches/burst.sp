@@ -17,7 +17,7 @@ vss vss 0 0
 * that count and about 0.3 us of ready in low power.
 vclk clksrc 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 vrst rstsrc 0 pwl(0 0 100n 0 101n {vdd})
-vreq reqsrc 0 pwl(0 0 0.4u 0 0.401u {vdd} 3.4u {vdd} 3.401u 0 7.0u 0 7.001u {vdd} 10.0u {vdd} 10.001u 0)
+vreq reqsrc 0 pwl(0 0 0.4u 0 0.401u {vdd} 3.4u {vdd} 3.401u 0 7.4u 0 7.401u {vdd} 10.4u {vdd} 10.401u 0)
 
 * Both thresholds sit at VDD/2, because an input between them reads as X and the 0, X, 1 of a
 * clock edge then counts as two posedges.
@@ -69,7 +69,7 @@ cl2 out2 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(fast) v(ready) v(inp0) v(out0) v(inp1) v(out1) v(inp2) v(out2)
-tran 10n 13.6u 0 50n
+tran 10n 14.4u 0 50n
 wrdata burst.txt v(vdd) v(fast) v(ready) v(inp0) v(out0) v(inp1) v(out1) v(inp2) v(out2)
 .endc
 .end

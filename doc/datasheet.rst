@@ -88,13 +88,13 @@ sample only while fast and ready are both high.
      - Time at 50 ns
      - Set from
    * - FAST_CYCLES
-     - 41
-     - 2.05 µs
-     - worst mode change into fast, 1.361 µs at ss_hot, with 50 % margin
+     - 44
+     - 2.20 µs
+     - worst mode change into fast, 1.465 µs at ss_hot, with 50 % margin
    * - LP_CYCLES
-     - 63
-     - 3.15 µs
-     - worst mode change into low power, 2.069 µs at ss_hot, with 50 % margin
+     - 71
+     - 3.55 µs
+     - worst mode change into low power, 2.345 µs at ss_hot, with 50 % margin
 
 The mode change is measured on transistors at every corner by the modeswitch bench, because the
 fingers that switch onto live bias lines share charge with them.

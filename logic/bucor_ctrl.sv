@@ -2,8 +2,8 @@
 // Mode controller of the BUCOR buffer, driving fast and flagging the settled mode on ready.
 module bucor_ctrl #(
     // Worst modeswitch figures of signoff run signoff/bucor.toml (ss_hot) with 50 % margin, in 50 ns cycles
-    parameter int unsigned FAST_CYCLES = 41,  // 1.5 x 1.361 us to fast
-    parameter int unsigned LP_CYCLES = 63     // 1.5 x 2.069 us to low power
+    parameter int unsigned FAST_CYCLES = 44,  // 1.5 x 1.465 us to fast
+    parameter int unsigned LP_CYCLES = 71     // 1.5 x 2.345 us to low power
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -3,10 +3,10 @@
 module bucor_ctrl_tb;
 
   localparam real CLOCK_NS = 50.0;
-  localparam real TO_FAST_NS = 1361.0;  // modeswitch, signoff run signoff/bucor.toml, ss_hot
-  localparam real TO_LP_NS = 2069.0;  // modeswitch, signoff run signoff/bucor.toml, ss_hot
-  localparam int FAST_CYCLES = 41;  // ceil(1.5 x TO_FAST_NS / CLOCK_NS)
-  localparam int LP_CYCLES = 63;  // ceil(1.5 x TO_LP_NS / CLOCK_NS)
+  localparam real TO_FAST_NS = 1465.0;  // modeswitch, signoff run signoff/bucor.toml, ss_hot
+  localparam real TO_LP_NS = 2345.0;  // modeswitch, signoff run signoff/bucor.toml, ss_hot
+  localparam int FAST_CYCLES = 44;  // ceil(1.5 x TO_FAST_NS / CLOCK_NS)
+  localparam int LP_CYCLES = 71;  // ceil(1.5 x TO_LP_NS / CLOCK_NS)
   localparam int CYCLE_LIMIT = 400000;  // watchdog, well above the stimulus below
   localparam int RANDOM_SEGMENTS = 3000;
 

@@ -2,8 +2,8 @@
 // Settling of the BUCOR buffer after each change of its fast pin.
 module bucor_settle_model #(
     // Worst modeswitch figures of signoff run signoff/bucor.toml, both at ss_hot
-    parameter real TO_FAST_NS = 1361.0,
-    parameter real TO_LP_NS = 2069.0
+    parameter real TO_FAST_NS = 1465.0,
+    parameter real TO_LP_NS = 2345.0
 ) (
     input  logic fast,
     output logic settled,      // the buffer has settled in the mode that fast shows

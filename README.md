@@ -366,13 +366,12 @@ restores it (failure notes, local loops). The cuts still open, with the rows eac
 ## Mode controller
 
 bucor_ctrl (logic/bucor_ctrl.sv) drives fast from the ADC's burst requests on the ADC clock
-(50 ns). It synchronises burst_req in two stages, raises fast, and raises ready FAST_CYCLES = 41
+(50 ns). It synchronises burst_req in two stages, raises fast, and raises ready FAST_CYCLES = 44
 clocks later. When the request falls it drops ready a cycle ahead of fast and raises it again
-LP_CYCLES = 63 clocks after fast has fallen, and after reset too. ready therefore means that the
+LP_CYCLES = 71 clocks after fast has fallen, and after reset too. ready therefore means that the
 buffer has settled in the mode that fast shows, and the ADC takes burst samples only with fast and
-ready both high. Both counts are the worst figures of the modeswitch bench with 50 % margin, 1.361 µs
-and 2.069 µs at ss_hot (`signoff sim signoff/bucor.toml modeswitch` of 2026-12-26 on the netlists of
-commit 7f99bff, extracted core). They were 24 and 55 before the local loops were damped, and the
+ready both high. Both counts are the worst figures of the modeswitch bench with 50 % margin, 1.465 µs
+and 2.345 µs at ss_hot (clean-clone CI run of commit 96f35ce, extracted core). They were 24 and 55 before the local loops were damped, and the
 failure notes give the cause. logic/README.md gives its ports, its testbench and its flow.
 
 | Bench | What it does |

@@ -22,17 +22,17 @@ sampled only while fast and ready are both high.
 
 | Parameter | Default | Source |
 |---|---|---|
-| FAST_CYCLES | 41 | 1.5 × 1.361 µs to the fast mode |
-| LP_CYCLES | 63 | 1.5 × 2.069 µs to the low-power mode |
+| FAST_CYCLES | 44 | 1.5 × 1.465 µs to the fast mode |
+| LP_CYCLES | 71 | 1.5 × 2.345 µs to the low-power mode |
 
-Both times are the worst of the modeswitch bench at ss_hot (`signoff sim signoff/bucor.toml modeswitch`
-of 2026-12-26 on the netlists of commit 7f99bff).
+Both times are the worst of the modeswitch bench, at ss_hot, in the clean-clone CI run of commit
+96f35ce.
 
 ## Verification
 
 `make -s logic-bench` runs the Icarus testbench in logic/tb. It compares fast and ready every cycle
 with a reference model of the controller, and holds ready against a model of the buffer that
-settles 1.361 µs after fast rises and 2.069 µs after it falls. The stimulus has a fixed seed and
+settles 1.465 µs after fast rises and 2.345 µs after it falls. The stimulus has a fixed seed and
 covers short requests, requests that toggle during either count, long bursts and resets in the
 middle of a count. Any unknown output after the first reset is counted on its own. The bench prints
 `failures` and `unknown_outputs`, and both must be 0.
