@@ -3,11 +3,11 @@ BUCOR datasheet
 
 BUCOR is a rail-to-rail unity-gain buffer for SKY130 (sky130A) that drives the 2 pF sampling
 capacitor of an on-die telemetry ADC. It reads supply droop and thermal diodes anywhere from 0 V
-to VDD, draws about 24 µA in its always-on low-power mode and about 85 µA in its fast mode, and
+to VDD, draws about 22 µA in its always-on low-power mode and about 88 µA in its fast mode, and
 comes with a small mode controller in RTL that switches it to the fast mode for burst sampling.
-Three static trim words take a die's offset within 1 mV at every corner. Figures without a run of
-their own come from the CI run of commit 23c7eca on the extracted core, as in the characteristics
-table.
+Three static trim words take a die's offset within 1.5 mV at every corner. Figures without a run
+of their own come from the clean-clone CI run of commit 96f35ce, extracted core, as in the
+characteristics table.
 
 The input pair sees both inputs through PMOS source followers whose floating gates sit on
 compensated capacitive dividers, fg = vin/3 + 2·vfb/3. A feedback OTA holds the pair's common
@@ -70,9 +70,9 @@ Modes and the controller
 ------------------------
 
 The low-power mode is the normal state. It meets every row of the specification with a quarter
-of the fast mode's current, at a GBW between 0.77 MHz and 1.2 MHz. The fast mode raises every bias current by
-switching mirror fingers at their gates, so no switch sits in the signal path, and the GBW rises
-to between 3.05 MHz and 4.7 MHz (CI run of commit 23c7eca). Cc is the same in both modes.
+of the fast mode's current, at a GBW between 0.87 MHz and 1.4 MHz. The fast mode raises every bias
+current by switching mirror fingers at their gates, so no switch sits in the signal path, and the
+GBW rises to between 3.4 MHz and 5.3 MHz (CI run of commit 96f35ce). Cc is the same in both modes.
 
 bucor_ctrl (logic/bucor_ctrl.sv) synchronises burst_req to clk in two flip-flops. When the
 synchronised request rises it raises fast, holds ready low for FAST_CYCLES clocks and then raises
@@ -110,7 +110,7 @@ blocks from schematics with estimated wire loads.
 
 .. characteristics: written by tools/results.py, do not edit by hand
 
-Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 23c7eca.
+Run: ``signoff run signoff/bucor.toml`` of 2026-12-26 on commit 96f35ce.
 
 .. list-table::
    :header-rows: 1
@@ -124,81 +124,81 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 23c7eca.
      - Source
      - Status
    * - Unity-gain tracking error, 0 to VDD triangle plus sine, input 0.1 V to VDD - 0.1 V, both modes, typical (main_tt)
-     - 0.724
-     - 3.42
-     - 3.42
+     - 0.645
+     - 3.35
+     - 3.35
      - ≤ 10
      - mV
      - extracted core
      - met
    * - Unity-gain tracking error, 0 to VDD triangle plus sine, input 0.1 V to VDD - 0.1 V, both modes (main)
-     - 0.662
-     - 3.42
-     - 3.94
+     - 0.626
+     - 3.35
+     - 4.07
      - ≤ 10
      - mV
      - extracted core
      - met
    * - Whole buffer driven by its mode controller in the run (RTL through d_cosim, fast through a kit standard cell): largest \|out - inp\| while ready is high, through bursts at three input levels (main_burst)
-     - 0.534
-     - 0.673
-     - 0.992
+     - 0.85
+     - 1.07
+     - 1.69
      - ≤ 2
      - mV
      - extracted core
      - met
    * - Input-stage gm variation, both inputs swept together from 0 to VDD, fast mode, against mid-supply (gm_var_fast)
-     - 0.00411
-     - 0.00508
-     - 0.279
+     - 0.00539
+     - 0.00539
+     - 0.136
      - ≤ 3
      - %
      - extracted core
      - met
    * - Unity-gain frequency of the buffer loop, 2 pF load, fast mode (gbw_fast)
-     - 3.05
-     - 3.97
-     - 4.72
+     - 3.43
+     - 4.47
+     - 5.3
      - ≥ 3
      - MHz
      - extracted core
      - met
    * - Unity-gain frequency of the buffer loop, 2 pF load, low-power mode (gbw_lp)
-     - 0.766
-     - 1.01
-     - 1.23
+     - 0.873
+     - 1.16
+     - 1.41
      - ≥ 0.6
      - MHz
      - extracted core
      - met
    * - Phase margin of the buffer loop, 2 pF load, fast mode (pm_fast)
-     - 57.9
-     - 61.4
-     - 64.9
+     - 60.9
+     - 64
+     - 67.6
      - ≥ 55
      - deg
      - extracted core
      - met
    * - Phase margin of the buffer loop, 2 pF load, low-power mode (pm_lp)
-     - 64.3
-     - 67.6
-     - 71.1
+     - 66.2
+     - 69
+     - 73
      - ≥ 55
      - deg
      - extracted core
      - met
    * - Open-loop DC gain, output 0.2 V to VDD - 0.2 V, fast mode (gain_fast)
-     - 70.2
-     - 85.2
-     - 90.9
+     - 73.2
+     - 83.4
+     - 87.9
      - ≥ 66
      - dB
      - extracted core
      - met
    * - Open-loop DC gain, output 0.2 V to VDD - 0.2 V, low-power mode (gain_lp)
-     - 69.2
-     - 80.1
-     - 83.1
+     - 71.9
+     - 83.6
+     - 84.3
      - ≥ 66
      - dB
      - extracted core
@@ -206,127 +206,127 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 23c7eca.
    * - Phase margin of the gm-control loop, fast mode (gmloop_pm_fast)
      - 74.8
      - 76.3
-     - 77.5
+     - 77.8
      - ≥ 55
      - deg
      - extracted core
      - met
    * - Phase margin of the gm-control loop, low-power mode (gmloop_pm_lp)
-     - 75.2
+     - 75
      - 77.2
-     - 79.1
+     - 79.3
      - ≥ 55
      - deg
      - extracted core
      - met
    * - Unity-gain step from 0.1 V to 1.5 V, settling to 0.1 %, fast mode (settle_fast)
-     - 0.617
-     - 0.728
-     - 1.44
+     - 0.629
+     - 0.717
+     - 1.33
      - ≤ 2
      - us
      - extracted core
      - met
    * - Unity-gain step from 0.1 V to 1.5 V, settling to 0.1 %, low-power mode (settle_lp)
-     - 1.53
-     - 2.13
-     - 2.95
+     - 1.54
+     - 2.31
+     - 2.9
      - ≤ 10
      - us
      - extracted core
      - met
    * - Input offset before trim at 0.1 V (level 0), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l0)
-     - -18.7
-     - -18.4
-     - 17.7
+     - -15.7
+     - 16.3
+     - 17.1
      - ≥ -20 and ≤ 20
      - mV
      - extracted core
      - met
    * - Input offset before trim at a quarter of the way from 0.1 V to VDD - 0.1 V (level 0.25), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l25)
-     - -17.9
-     - -17.7
-     - 17
+     - -14.3
+     - 15.6
+     - 16.3
      - ≥ -20 and ≤ 20
      - mV
      - extracted core
      - met
    * - Input offset before trim at mid-way between 0.1 V and VDD - 0.1 V (level 0.5), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l50)
-     - -17.5
-     - -17.3
-     - 16.6
+     - -14
+     - 15.6
+     - 16.3
      - ≥ -20 and ≤ 20
      - mV
      - extracted core
      - met
    * - Input offset before trim at three quarters of the way from 0.1 V to VDD - 0.1 V (level 0.75), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l75)
-     - -17.5
-     - -17.3
-     - 16.7
+     - -14.3
+     - 16.3
+     - 17.1
      - ≥ -20 and ≤ 20
      - mV
      - extracted core
      - met
    * - Input offset before trim at VDD - 0.1 V (level 1), 3-sigma of 30 mismatch samples, both modes, every corner (offset_l100)
-     - -18
-     - -17.7
-     - 17.2
+     - -15.4
+     - 17.5
+     - 18.6
      - ≥ -20 and ≤ 20
      - mV
      - extracted core
      - met
    * - Supply current, fast mode, typical, 1.8 V (idd_fast)
-     - 85.2
-     - 85.2
-     - 85.2
+     - 87.7
+     - 87.7
+     - 87.7
      - ≤ 120
      - uA
      - extracted core
      - met
    * - Supply current, low-power mode, typical, 1.8 V (idd_lp)
-     - 24
-     - 24
-     - 24
+     - 21.7
+     - 21.7
+     - 21.7
      - ≤ 25
      - uA
      - extracted core
      - met
    * - Replica and gm-control loop after a slow supply ramp, common-source error against the replica (startup_gmloop)
-     - 0.407
+     - 0.408
      - 1.15
-     - 3.27
+     - 1.66
      - ≤ 10
      - mV
      - extracted core
      - met
    * - Buffer output after a slow supply ramp, error against the input (startup_out)
-     - 0.0359
-     - 0.538
-     - 0.803
+     - 0.0541
+     - 0.762
+     - 1.22
      - ≤ 10
      - mV
      - extracted core
      - met
    * - Python model against the transistors, fast-mode GBW error (model_gbw)
-     - 3.95
-     - 4.69
-     - 5.43
+     - 5.94
+     - 7.05
+     - 7.67
      - ≤ 10
      - %
      - model, extracted blocks
      - met
    * - THD of a 1.4 Vpp 1 kHz tone at 1.8 V, from the model (thd)
-     - -98.4
-     - -98.4
-     - -98.4
+     - -95.4
+     - -95.4
+     - -95.4
      - ≤ -60
      - dB
      - model, extracted blocks
      - met (stretch)
    * - Input-referred noise at 100 kHz, fast mode, from .noise (noise)
-     - 171
-     - 185
-     - 219
+     - 157
+     - 170
+     - 204
      - ≤ 150
      - nV/rtHz
      - extracted core
@@ -356,191 +356,191 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 23c7eca.
      - routed netlist
      - met
    * - Mode controller, worst setup slack at slow and fast corners with 5 % derate (flow_setup)
-     - 37.8
-     - 37.8
-     - 37.8
+     - 38
+     - 38
+     - 38
      - ≥ 0
      - ns
      - routed netlist
      - met
    * - Mode controller, worst hold slack at slow and fast corners with 5 % derate (flow_hold)
-     - 0.169
-     - 0.169
-     - 0.169
+     - 0.172
+     - 0.172
+     - 0.172
      - ≥ 0
      - ns
      - routed netlist
      - met
    * - Unity-gain step from 1.5 V back to 0.1 V, settling to 0.1 %, fast mode (settle_fall_fast)
-     - 0.799
-     - 1.03
-     - 1.43
+     - 0.756
+     - 0.933
+     - 1.33
      - ≤ 2
      - us
      - extracted core
      - met
    * - Unity-gain step from 1.5 V back to 0.1 V, settling to 0.1 %, low-power mode (settle_fall_lp)
-     - 2.02
-     - 2.81
-     - 3.66
+     - 2.09
+     - 2.7
+     - 3.44
      - ≤ 10
      - us
      - extracted core
      - met
    * - Rising step from 0.1 V to 1.5 V under mismatch with the codes of the trim search held, settling to 0.1 % of the output after 500 us at 1.5 V, every one of 30 samples, fast mode (settle_mc_fast)
-     - 0.309
-     - 1.06
-     - 1.95
+     - 0.29
+     - 0.861
+     - 1.73
      - ≤ 2
      - us
      - extracted core
      - met
    * - Rising step from 0.1 V to 1.5 V under mismatch with the codes of the trim search held, settling to 0.1 % of the output after 500 us at 1.5 V, every one of 30 samples, low-power mode (settle_mc_lp)
-     - 1.25
-     - 2.72
+     - 1.19
+     - 2.58
      - 3.33
      - ≤ 10
      - us
      - extracted core
      - met
    * - Settling after fast is raised, out within 0.1 % of VDD and vcs within 10 mV of vcs_ref, worst of three input levels (mode_to_fast)
-     - 0.566
-     - 0.622
-     - 0.74
+     - 0.746
+     - 1.13
+     - 1.47
      - ≤ 2
      - us
      - extracted core
      - met (stretch)
    * - Settling after fast is dropped, out within 0.1 % of VDD and vcs within 10 mV of vcs_ref, worst of three input levels (mode_to_lp)
-     - 1.2
      - 1.39
-     - 1.78
+     - 1.7
+     - 2.34
      - ≤ 10
      - us
      - extracted core
      - met (stretch)
    * - Largest \|out - inp\| over the five offset levels with the codes of the trim search held, every one of 30 mismatch samples, both modes (offset_trimmed)
-     - 0.0206
-     - 0.636
-     - 0.96
+     - 0.0307
+     - 0.842
+     - 1.43
      - ≤ 2
      - mV
      - extracted core
      - met
    * - No code of the trim search at either end of its range, every one of 30 mismatch samples, both modes (trim_codes_inside)
      - 12
-     - 13
+     - 12
      - 15
      - ≥ 1
      - 
      - extracted core
      - met
    * - Ratio trim swept through its 64 codes: every step between half and one and a half of the endpoint step, so the word is monotonic (trim_ratio_steps)
-     - 0.0843
-     - 0.0843
-     - 0.0843
+     - 0.0825
+     - 0.0825
+     - 0.0825
      - ≤ 0.5
      - 
      - extracted core
      - met
    * - Capacitor trim swept through its 32 codes: every step between half and one and a half of the endpoint step, so the word is monotonic (trim_cap_steps)
-     - 0.0592
-     - 0.0592
-     - 0.0592
+     - 0.0597
+     - 0.0597
+     - 0.0597
      - ≤ 0.5
      - 
      - extracted core
      - met
    * - Offset word of each mode swept through its 128 codes: every step between half and one and a half of the endpoint step, so the word is monotonic (trim_offset_steps)
-     - 0.0651
-     - 0.0652
-     - 0.0652
+     - 0.0646
+     - 0.0654
+     - 0.0654
      - ≤ 0.5
      - 
      - extracted core
      - met
    * - Local loops of Cc and the class-AB control: least damping ratio of the poles in the closed-loop impedance at out, dp, ns1, pg and ng, input at 0.2 V, VDD/2 and VDD - 0.2 V, lowest stated bias current, fast mode (local_damping_fast)
-     - 0.225
-     - 0.239
-     - 0.325
+     - 0.46
+     - 0.471
+     - 0.486
      - ≥ 0.4
      - 
      - extracted core
-     - pending
+     - met
    * - Local loops of Cc and the class-AB control: least damping ratio of the poles in the closed-loop impedance at out, dp, ns1, pg and ng, input at 0.2 V, VDD/2 and VDD - 0.2 V, lowest stated bias current, low-power mode (local_damping_lp)
-     - 0.163
-     - 0.167
-     - 0.172
+     - 0.447
+     - 0.474
+     - 0.503
      - ≥ 0.4
      - 
      - extracted core
-     - pending
+     - met
    * - Local loops of Cc and the class-AB control: least damping ratio at out, dp, ns1, pg and ng, three input levels, lowest stated bias current, fast mode, at least 0.1 so that no pole pair is near the right half-plane (local_stable_fast)
-     - 0.225
-     - 0.239
-     - 0.325
+     - 0.46
+     - 0.471
+     - 0.486
      - ≥ 0.1
      - 
      - extracted core
      - met
    * - Local loops of Cc and the class-AB control: least damping ratio at out, dp, ns1, pg and ng, three input levels, lowest stated bias current, low-power mode, at least 0.1 so that no pole pair is near the right half-plane (local_stable_lp)
-     - 0.163
-     - 0.167
-     - 0.172
+     - 0.447
+     - 0.474
+     - 0.503
      - ≥ 0.1
      - 
      - extracted core
      - met
    * - PSRR from vdd at 1 kHz, fast mode
-     - 73.9
-     - 74.3
+     - 75.4
      - 75.8
+     - 77.6
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - PSRR from vdd at 1 kHz, low power mode
-     - 67.4
-     - 72.1
-     - 74.6
+     - 63.2
+     - 67.2
+     - 69.9
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - PSRR from vdd at 100 kHz, fast mode
-     - 36.6
-     - 38.8
-     - 40.3
+     - 34.4
+     - 36.7
+     - 38.2
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - PSRR from vdd at 100 kHz, low power mode
-     - 24
-     - 26.7
-     - 28.5
+     - 21.7
+     - 24.3
+     - 26.1
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - PSRR from vdd at 1 MHz, fast mode
-     - 16.8
-     - 19.3
-     - 21.1
+     - 14.5
+     - 17
+     - 18.8
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - PSRR from vdd at 1 MHz, low power mode
-     - 5.84
-     - 7.35
-     - 8.63
+     - 3.62
+     - 5.22
+     - 6.61
      - 
      - dB
      - extracted core, make datasheet
      - no limit
    * - Input resistance, 0.1 V to VDD - 0.1 V
-     - 21.1
+     - 34.1
      - 40
      - 46.1
      - 
@@ -612,7 +612,7 @@ hold at every supply and temperature. The README gives the procedure and the err
 
 .. trim: written by tools/results.py, do not edit by hand
 
-Worst over 30 samples and the five levels at each corner and mode. Run: ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit 23c7eca.
+Worst over 30 samples and the five levels at each corner and mode. Run: ``signoff run signoff/bucor.toml`` of 2026-12-26 on commit 96f35ce.
 
 .. list-table::
    :header-rows: 1
@@ -626,74 +626,74 @@ Worst over 30 samples and the five levels at each corner and mode. Run: ``signof
      - Sample
    * - tt
      - fast
-     - -18.4
-     - 0.53
-     - 25
-     - 1.06
-     - 22
+     - 15.9
+     - 0.63
+     - 29
+     - 0.86
+     - 16
    * - tt
      - low power
-     - -16.9
-     - 0.64
-     - 16
-     - 2.72
-     - 22
-   * - ss_cold
-     - fast
-     - -18.4
-     - 0.96
+     - 17.5
+     - 0.84
+     - 29
+     - 2.58
      - 6
-     - 1.95
-     - 12
+   * - ss_cold
+     - fast
+     - 15.5
+     - 1.43
+     - 29
+     - 1.73
+     - 1
    * - ss_cold
      - low power
-     - -16.9
-     - 0.91
-     - 16
+     - 17.3
+     - 1.30
+     - 29
      - 3.33
-     - 22
+     - 14
    * - ss_hot
      - fast
-     - -18.1
-     - 0.65
-     - 24
-     - 1.43
-     - 24
+     - 15.4
+     - 0.68
+     - 29
+     - 1.16
+     - 18
    * - ss_hot
      - low power
-     - -17.0
-     - 0.61
-     - 25
-     - 3.26
-     - 24
-   * - ff_cold
-     - fast
-     - -18.7
-     - 0.43
-     - 2
-     - 0.76
-     - 10
-   * - ff_cold
-     - low power
-     - -17.0
+     - 16.4
      - 0.50
-     - 2
-     - 2.08
-     - 11
+     - 30
+     - 3.16
+     - 16
+   * - ff_cold
+     - fast
+     - 16.3
+     - 0.53
+     - 6
+     - 0.75
+     - 16
+   * - ff_cold
+     - low power
+     - 18.6
+     - 0.49
+     - 15
+     - 2.09
+     - 16
    * - ff_hot
      - fast
-     - -18.3
+     - 16.3
      - 0.41
-     - 8
+     - 25
      - 0.76
-     - 23
+     - 18
    * - ff_hot
      - low power
-     - -16.9
-     - 0.53
-     - 30
-     - 1.62
-     - 16
+     - 18.0
+     - 0.45
+     - 1
+     - 2.25
+     - 26
 
 .. end of trim
 

@@ -5,7 +5,10 @@ The plan was reviewed before any design work against the specification and the
 locked rows, by working concrete cases through it by hand. A second reading of
 the plan added the mode controller case, and the review of the first circuit
 added cases 11 to 15. The review of the trim plan added cases 16 to 20, and
-cases 21 to 24 are repairs found in the review of the drawn core. The table
+cases 21 to 24 are repairs found in the review of the drawn core. Cases 25 to 29
+are findings 15 to 19 of the review of the power-down, local-loop and drawing
+plan, and the margins that plan sets before the rest of the buffer is drawn
+follow the table. The table
 keeps each failing case, its severity, what was done about it and the run that
 covers it. Figures in the last column of cases
 1 to 10 come from the ``signoff run signoff/bucor.toml`` of 2026-12-25 on commit
@@ -217,11 +220,90 @@ covers it. Figures in the last column of cases
    * - 23
      - The local loops of Cc and the class-AB control are underdamped.
      - medium
-     - They stay pending with their three attempts until bucor_fc and bucor_out
-       are drawn and damped.
-     - local_damping_fast and local_damping_lp, pending.
+     - The cascode gates are held by 0.5 pF MIMs, the NMOS cascodes run in weak
+       inversion over a degenerated mirror, Cc is split 0.85 pF and 0.30 pF,
+       and the top sources and the output PMOS are longer (failure notes,
+       local loops, attempts 4 to 14).
+     - local_damping_fast 0.460 and local_damping_lp 0.447 at least (ff_hot),
+       clean-clone CI run of commit 96f35ce.
    * - 24
      - The review table had no rows for the trim plan or these repairs.
      - low
      - Rows 16 to 23.
      - This table.
+   * - 25
+     - A buffer that shares the ADC input wakes far off after power-down,
+       because each divider settles to its own input and the capacitive and
+       resistive ratios differ (finding 15).
+     - high
+     - In power-down the inn arm's input end is switched to inp by a
+       transmission gate, with a matching always-on gate in the inp arm. This
+       belongs to the power-down, which is not built yet.
+     - wake_fast and wake_lp with out held at the far level, and pd_out_leak:
+       not built yet.
+   * - 26
+     - A trimmed part wakes without its offset correction, because the trim's
+       current line takes 7 us to 12 us to recover (finding 16).
+     - high
+     - A start-up sink or a smaller gate load on the trim line, and wake rows at
+       codes 12, 64 and 115. This belongs to the power-down, which is not built
+       yet.
+     - wake_fast and wake_lp at three codes: not built yet.
+   * - 27
+     - ready rises while the buffer is held in power-down by a late or missing
+       bias (finding 17).
+     - high
+     - The controller holds ready low while the synchronised bias_ok is low
+       and restarts the wake count when it rises. This belongs to the
+       power-down, which is not built yet.
+     - The logic bench's sequences with bias_ok and the controller's wake deck:
+       not built yet.
+   * - 28
+     - Standing currents were missing from the budgets, and the low-power
+       current would not have met 22.5 uA with a bias-good detector
+       (finding 18).
+     - medium
+     - The supply bench meters each leaf, and the README gives the table by
+       block with the cuts still open and the rows each risks. The output
+       stage runs 8:1 between the modes. The vref divider's power-down line
+       belongs to the power-down, which is not built yet.
+     - idd_lp 21.7 uA and idd_fast 87.7 uA at tt, with bucor_out at 3.2 uA in
+       low power, clean-clone CI run of commit 96f35ce. pd_idd: not built yet.
+   * - 29
+     - The new benches would break the CPU budget (finding 19).
+     - high
+     - The loop, gmloop and start-up benches run one buffer at a time, the
+       start-up bench in steps of up to 0.5 us, and the three-buffer benches
+       factor with KLU. The faults run on those benches.
+     - The clean-clone CI run of commit 96f35ce: 1,301 s on 8 cores and 9,141
+       core-seconds (11,469 for the run of commit 23c7eca).
+
+Margins before the rest is drawn
+--------------------------------
+
+bucor_fc, bucor_out and bucor_bias are still schematics with estimated wire
+loads, and their drawn wiring will take some of each margin. The targets below
+are design targets, not rows. The figures are the worst corner of the
+clean-clone CI run of commit 96f35ce, on the same netlists as the locked rows,
+against the CI run of commit 4ae3815.
+
+=============================  ==========================  ==============================  ===================  ========
+Figure                         Before (4ae3815)            Now (96f35ce)                   Target               Status
+=============================  ==========================  ==============================  ===================  ========
+gbw_fast, gbw_lp               3.05 MHz, 0.766 MHz         3.43 MHz, 0.873 MHz (ss_hot)    3.3 MHz, 0.66 MHz    met
+pm_fast, pm_lp                 57.9, 64.3 deg              60.9, 66.2 deg (ff_cold)        60 deg               met
+gain_fast, gain_lp             70.2, 69.2 dB               73.2, 71.9 dB (ff_hot)          69 dB                met
+idd_fast, idd_lp (tt)          85.2 uA, 24.0 uA            87.7 uA, 21.7 uA                100 uA, 22.3 uA      met
+settle_mc_fast                 1.95 us                     1.73 us (ss_cold)               1.8 us               met
+untrimmed offset, 3-sigma      18.7 mV, sigma 6.1 mV       18.6 mV (ff_cold, level 1,      16 mV                missed
+                                                           low power, mean 1.60 mV,
+                                                           sigma 5.68 mV)
+local damping                  0.225 fast, 0.163 lp        0.460 fast, 0.447 lp (ff_hot)   0.4                  met
+noise at 100 kHz, stretch      219 nV/rtHz                 204 nV/rtHz (ff_hot)            150 nV/rtHz          missed
+input resistance, ff_hot       21 MOhm                     34.1 MOhm (ff_hot), 34.0 MOhm   30 MOhm              met
+                                                           or more at every corner
+=============================  ==========================  ==============================  ===================  ========
+
+The input resistance is from ``make datasheet`` of 2026-12-26 on commit 577e5b4,
+whose cells are those of commit 96f35ce. The untrimmed offset has three recorded
+attempts and the noise one, both in the failure notes with their figures.

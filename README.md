@@ -134,20 +134,20 @@ settle_mc_fast, settle_mc_lp and trim_codes_inside judge these figures.
 
 <!-- trim: written by tools/results.py, do not edit by hand -->
 
-Worst over 30 samples and the five levels at each corner and mode. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit 23c7eca.
+Worst over 30 samples and the five levels at each corner and mode. Run: `signoff run signoff/bucor.toml` of 2026-12-26 on commit 96f35ce.
 
 | Corner | Mode | Before trim, 3σ (mV) | Codes held, worst (mV) | Sample | Step under mismatch, worst (µs) | Sample |
 |---|---|---|---|---|---|---|
-| tt | fast | -18.4 | 0.53 | 25 | 1.06 | 22 |
-| tt | low power | -16.9 | 0.64 | 16 | 2.72 | 22 |
-| ss_cold | fast | -18.4 | 0.96 | 6 | 1.95 | 12 |
-| ss_cold | low power | -16.9 | 0.91 | 16 | 3.33 | 22 |
-| ss_hot | fast | -18.1 | 0.65 | 24 | 1.43 | 24 |
-| ss_hot | low power | -17.0 | 0.61 | 25 | 3.26 | 24 |
-| ff_cold | fast | -18.7 | 0.43 | 2 | 0.76 | 10 |
-| ff_cold | low power | -17.0 | 0.50 | 2 | 2.08 | 11 |
-| ff_hot | fast | -18.3 | 0.41 | 8 | 0.76 | 23 |
-| ff_hot | low power | -16.9 | 0.53 | 30 | 1.62 | 16 |
+| tt | fast | 15.9 | 0.63 | 29 | 0.86 | 16 |
+| tt | low power | 17.5 | 0.84 | 29 | 2.58 | 6 |
+| ss_cold | fast | 15.5 | 1.43 | 29 | 1.73 | 1 |
+| ss_cold | low power | 17.3 | 1.30 | 29 | 3.33 | 14 |
+| ss_hot | fast | 15.4 | 0.68 | 29 | 1.16 | 18 |
+| ss_hot | low power | 16.4 | 0.50 | 30 | 3.16 | 16 |
+| ff_cold | fast | 16.3 | 0.53 | 6 | 0.75 | 16 |
+| ff_cold | low power | 18.6 | 0.49 | 15 | 2.09 | 16 |
+| ff_hot | fast | 16.3 | 0.41 | 25 | 0.76 | 18 |
+| ff_hot | low power | 18.0 | 0.45 | 1 | 2.25 | 26 |
 
 <!-- end of trim -->
 
@@ -189,64 +189,64 @@ settle_mc_fast and settle_mc_lp.
 
 <!-- results: written by tools/results.py, do not edit by hand -->
 
-Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-25 on commit 23c7eca. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
+Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-26 on commit 96f35ce. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| main_tt | mV | ≤ 10 | 3.42 |  |  |  |  | extracted core | met |
-| main | mV | ≤ 10 | 3.42 | 3.32 | 3.94 | 3.24 | 3.88 | extracted core | met |
-| main_burst | mV | ≤ 2 | 0.673 | 0.534 | 0.68 | 0.82 | 0.992 | extracted core | met |
-| gm_var_fast | % | ≤ 3 | 0.00508 | 0.00484 | 0.00411 | 0.00872 | 0.279 | extracted core | met |
-| gbw_fast | MHz | ≥ 3 | 3.97 | 3.74 | 3.05 | 4.72 | 3.83 | extracted core | met |
-| gbw_lp | MHz | ≥ 0.6 | 1.01 | 0.921 | 0.766 | 1.23 | 1 | extracted core | met |
-| pm_fast | deg | ≥ 55 | 61.4 | 63.4 | 64.9 | 57.9 | 58.8 | extracted core | met |
-| pm_lp | deg | ≥ 55 | 67.6 | 69.3 | 71.1 | 64.3 | 66.2 | extracted core | met |
-| gain_fast | dB | ≥ 66 | 85.2 | 90.9 | 82.1 | 83.3 | 70.2 | extracted core | met |
-| gain_lp | dB | ≥ 66 | 80.1 | 83.1 | 79.9 | 77.7 | 69.2 | extracted core | met |
-| gmloop_pm_fast | deg | ≥ 55 | 76.3 | 77.5 | 77.5 | 74.8 | 75.3 | extracted core | met |
-| gmloop_pm_lp | deg | ≥ 55 | 77.2 | 79.1 | 78.3 | 75.6 | 75.2 | extracted core | met |
-| settle_fast | us | ≤ 2 | 0.728 | 1.44 | 0.843 | 0.619 | 0.617 | extracted core | met |
-| settle_lp | us | ≤ 10 | 2.13 | 2.95 | 2.88 | 1.53 | 1.54 | extracted core | met |
-| offset_l0 | mV | ≥ -20 and ≤ 20 | -18.4 | -18.4 | -18.1 | -18.7 | -18.3 | extracted core | met |
-| offset_l25 | mV | ≥ -20 and ≤ 20 | -17.7 | -17.8 | -17.5 | -17.9 | -17.5 | extracted core | met |
-| offset_l50 | mV | ≥ -20 and ≤ 20 | -17.3 | -17.5 | -17.2 | -17.5 | -17.1 | extracted core | met |
-| offset_l75 | mV | ≥ -20 and ≤ 20 | -17.3 | -17.4 | -17.2 | -17.5 | -17.1 | extracted core | met |
-| offset_l100 | mV | ≥ -20 and ≤ 20 | -17.7 | -17.7 | -17.5 | -18 | -17.7 | extracted core | met |
-| idd_fast | uA | ≤ 120 | 85.2 |  |  |  |  | extracted core | met |
-| idd_lp | uA | ≤ 25 | 24 |  |  |  |  | extracted core | met |
-| startup_gmloop | mV | ≤ 10 | 1.15 | 0.867 | 1.02 | 1.42 | 3.27 | extracted core | met |
-| startup_out | mV | ≤ 10 | 0.538 | 0.396 | 0.373 | 0.746 | 0.803 | extracted core | met |
-| model_gbw | % | ≤ 10 | 4.69 | 4.22 | 3.95 | 5.39 | 5.43 | model, extracted blocks | met |
-| thd | dB | ≤ -60 | -98.4 |  |  |  |  | model, extracted blocks | met (stretch) |
-| noise | nV/rtHz | ≤ 150 | 185 | 171 | 212 | 178 | 219 | extracted core | missed (stretch) |
+| main_tt | mV | ≤ 10 | 3.35 |  |  |  |  | extracted core | met |
+| main | mV | ≤ 10 | 3.35 | 3.09 | 3.69 | 3.37 | 4.07 | extracted core | met |
+| main_burst | mV | ≤ 2 | 1.07 | 0.85 | 1.18 | 1.29 | 1.69 | extracted core | met |
+| gm_var_fast | % | ≤ 3 | 0.00539 | 0.136 | 0.00888 | 0.0113 | 0.00971 | extracted core | met |
+| gbw_fast | MHz | ≥ 3 | 4.47 | 4.25 | 3.43 | 5.3 | 4.23 | extracted core | met |
+| gbw_lp | MHz | ≥ 0.6 | 1.16 | 1.07 | 0.873 | 1.41 | 1.12 | extracted core | met |
+| pm_fast | deg | ≥ 55 | 64 | 65.2 | 67.6 | 60.9 | 62.7 | extracted core | met |
+| pm_lp | deg | ≥ 55 | 69 | 68.6 | 73 | 66.2 | 70.5 | extracted core | met |
+| gain_fast | dB | ≥ 66 | 83.4 | 87.9 | 80.4 | 82.4 | 73.2 | extracted core | met |
+| gain_lp | dB | ≥ 66 | 83.6 | 84.3 | 83 | 82.3 | 71.9 | extracted core | met |
+| gmloop_pm_fast | deg | ≥ 55 | 76.3 | 77.8 | 77.5 | 74.8 | 75.3 | extracted core | met |
+| gmloop_pm_lp | deg | ≥ 55 | 77.2 | 79.3 | 78.2 | 75.6 | 75 | extracted core | met |
+| settle_fast | us | ≤ 2 | 0.717 | 1.33 | 0.803 | 0.629 | 0.63 | extracted core | met |
+| settle_lp | us | ≤ 10 | 2.31 | 2.87 | 2.9 | 1.54 | 1.55 | extracted core | met |
+| offset_l0 | mV | ≥ -20 and ≤ 20 | 16.3 | 16.1 | 15.7 | 17.1 | 16.9 | extracted core | met |
+| offset_l25 | mV | ≥ -20 and ≤ 20 | 15.6 | 15.7 | 15.1 | 16.3 | 16 | extracted core | met |
+| offset_l50 | mV | ≥ -20 and ≤ 20 | 15.6 | 15.7 | 15 | 16.3 | 15.9 | extracted core | met |
+| offset_l75 | mV | ≥ -20 and ≤ 20 | 16.3 | 16.2 | 15.4 | 17.1 | 16.6 | extracted core | met |
+| offset_l100 | mV | ≥ -20 and ≤ 20 | 17.5 | 17.3 | 16.4 | 18.6 | 18 | extracted core | met |
+| idd_fast | uA | ≤ 120 | 87.7 |  |  |  |  | extracted core | met |
+| idd_lp | uA | ≤ 25 | 21.7 |  |  |  |  | extracted core | met |
+| startup_gmloop | mV | ≤ 10 | 1.15 | 0.867 | 1 | 1.42 | 1.66 | extracted core | met |
+| startup_out | mV | ≤ 10 | 0.762 | 0.609 | 0.599 | 1.09 | 1.22 | extracted core | met |
+| model_gbw | % | ≤ 10 | 7.05 | 7.67 | 5.94 | 7.6 | 6.03 | model, extracted blocks | met |
+| thd | dB | ≤ -60 | -95.4 |  |  |  |  | model, extracted blocks | met (stretch) |
+| noise | nV/rtHz | ≤ 150 | 170 | 157 | 193 | 166 | 204 | extracted core | missed (stretch) |
 | logic_bench |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
 | logic_reset |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations |  | ≤ 0 | 0 |  |  |  |  | routed netlist | met |
-| flow_setup | ns | ≥ 0 | 37.8 |  |  |  |  | routed netlist | met |
-| flow_hold | ns | ≥ 0 | 0.169 |  |  |  |  | routed netlist | met |
-| settle_fall_fast | us | ≤ 2 | 1.03 | 1.26 | 1.43 | 0.799 | 0.982 | extracted core | met |
-| settle_fall_lp | us | ≤ 10 | 2.81 | 3.66 | 3.6 | 2.11 | 2.02 | extracted core | met |
-| settle_mc_fast | us | ≤ 2 | 1.06 | 1.95 | 1.43 | 0.761 | 0.764 | extracted core | met |
-| settle_mc_lp | us | ≤ 10 | 2.72 | 3.33 | 3.26 | 2.08 | 1.62 | extracted core | met |
-| mode_to_fast | us | ≤ 2 | 0.622 | 0.609 | 0.74 | 0.566 | 0.692 | extracted core | met (stretch) |
-| mode_to_lp | us | ≤ 10 | 1.39 | 1.41 | 1.78 | 1.2 | 1.56 | extracted core | met (stretch) |
-| offset_trimmed | mV | ≤ 2 | 0.636 | 0.96 | 0.645 | 0.503 | 0.533 | extracted core | met |
-| trim_codes_inside |  | ≥ 1 | 13 | 13 | 13 | 13 | 12 | extracted core | met |
-| trim_ratio_steps |  | ≤ 0.5 | 0.0843 |  |  |  |  | extracted core | met |
-| trim_cap_steps |  | ≤ 0.5 | 0.0592 |  |  |  |  | extracted core | met |
-| trim_offset_steps |  | ≤ 0.5 | 0.0652 |  |  |  |  | extracted core | met |
-| local_damping_fast |  | ≥ 0.4 | 0.239 | 0.225 | 0.234 | 0.254 | 0.325 | extracted core | pending |
-| local_damping_lp |  | ≥ 0.4 | 0.167 | 0.172 | 0.168 | 0.163 | 0.171 | extracted core | pending |
-| local_stable_fast |  | ≥ 0.1 | 0.239 | 0.225 | 0.234 | 0.254 | 0.325 | extracted core | met |
-| local_stable_lp |  | ≥ 0.1 | 0.167 | 0.172 | 0.168 | 0.163 | 0.171 | extracted core | met |
+| flow_setup | ns | ≥ 0 | 38 |  |  |  |  | routed netlist | met |
+| flow_hold | ns | ≥ 0 | 0.172 |  |  |  |  | routed netlist | met |
+| settle_fall_fast | us | ≤ 2 | 0.933 | 1.11 | 1.33 | 0.756 | 0.974 | extracted core | met |
+| settle_fall_lp | us | ≤ 10 | 2.7 | 3.44 | 3.44 | 2.09 | 2.19 | extracted core | met |
+| settle_mc_fast | us | ≤ 2 | 0.861 | 1.73 | 1.16 | 0.748 | 0.764 | extracted core | met |
+| settle_mc_lp | us | ≤ 10 | 2.58 | 3.33 | 3.16 | 2.09 | 2.25 | extracted core | met |
+| mode_to_fast | us | ≤ 2 | 1.13 | 1.24 | 1.47 | 0.746 | 1.13 | extracted core | met (stretch) |
+| mode_to_lp | us | ≤ 10 | 1.7 | 1.82 | 2.34 | 1.39 | 1.9 | extracted core | met (stretch) |
+| offset_trimmed | mV | ≤ 2 | 0.842 | 1.43 | 0.678 | 0.534 | 0.447 | extracted core | met |
+| trim_codes_inside |  | ≥ 1 | 12 | 12 | 12 | 12 | 12 | extracted core | met |
+| trim_ratio_steps |  | ≤ 0.5 | 0.0825 |  |  |  |  | extracted core | met |
+| trim_cap_steps |  | ≤ 0.5 | 0.0597 |  |  |  |  | extracted core | met |
+| trim_offset_steps |  | ≤ 0.5 | 0.0654 |  |  |  |  | extracted core | met |
+| local_damping_fast |  | ≥ 0.4 | 0.471 | 0.486 | 0.461 | 0.47 | 0.46 | extracted core | met |
+| local_damping_lp |  | ≥ 0.4 | 0.474 | 0.503 | 0.455 | 0.482 | 0.447 | extracted core | met |
+| local_stable_fast |  | ≥ 0.1 | 0.471 | 0.486 | 0.461 | 0.47 | 0.46 | extracted core | met |
+| local_stable_lp |  | ≥ 0.1 | 0.474 | 0.503 | 0.455 | 0.482 | 0.447 | extracted core | met |
 
 Own row of each drawn cell, from the last `signoff run` of its own configuration on the extracted layout (corners tt, ss_cold and ff_hot of that configuration).
 
 | Cell | Row | Unit | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | bucor_fbota | ota_gain | dB | ≥ 60 | 66.6 | 68 | 64.4 | met |
-| bucor_lshift | lshift_gain |  | ≥ 0.32 and ≤ 0.34 | 0.334 | 0.333 | 0.334 | met |
-| bucor_pair | pair_track | mV | ≥ -2 and ≤ 2 | -0.836 | -0.814 | -0.931 | met |
+| bucor_lshift | lshift_gain |  | ≥ 0.32 and ≤ 0.34 | 0.334 | 0.334 | 0.334 | met |
+| bucor_pair | pair_track | mV | ≥ -2 and ≤ 2 | -0.829 | -0.809 | -0.922 | met |
 
 <!-- end of results -->
 
@@ -261,10 +261,12 @@ The main curves, drawn by `make plots` (tools/plots.py) from the same run:
 ![loop gain at tt](doc/plots/loop_tt.png)
 ![step at tt](doc/plots/step_tt.png)
 
-Rows marked pending are listed in signoff/pending with their reasons. The untrimmed offset rows
-(offset_l0 to offset_l100) are met, but their 3-sigma estimate sits within 1.3 mV of the limit at
-ff_cold, and with an earlier netlist of the same layout, whose devices drew other mismatch values,
-it reached -22.9 mV there (doc/failures.rst). The trims add little to it. The offset bench's
+No row is pending. The untrimmed offset rows (offset_l0 to offset_l100) are met with 18.6 mV at
+worst (ff_cold, level 1, low power: mean 1.60 mV, σ 5.68 mV), above the design target of 16 mV.
+σ fell from 6.1 mV to 5.7 mV at most with the follower sources and the folded cascode's top sources
+and mirror enlarged, but the low-power mean grew (failure notes, untrimmed offset). With an earlier
+netlist of the same layout, whose devices drew other mismatch values, the offset reached -22.9 mV
+(doc/failures.rst). The trims add little to it. The offset bench's
 dwells and search (benches/offset.sp) run in steps of up to 5 µs, and a record that leaves the
 rails is run once more with 0.2 µs steps, which no run of the CI run above needed.
 
@@ -297,9 +299,9 @@ much without any change in the block. The cuts, each recorded in the failure not
 
 The offset trim's strip and its bypass MIM put a doublet near 2.8 MHz in front of each pair gate.
 Above it the gate follows its follower through the MIM divided by the gate's own 0.3 pF, which
-costs up to 9 % of gm at the crossover. gbw_fast at ss_hot (3.05 MHz) and pm_fast at ff_cold
-(57.9 degrees) are met with less margin than before the trims (3.29 MHz and 62.6 degrees in the
-CI run of commit b22bfe9), and the model carries the doublet through its swept gm block.
+costs up to 9 % of gm at the crossover, and the model carries the doublet through its swept gm
+block. With the local loops damped, gbw_fast at ss_hot is 3.43 MHz and pm_fast at ff_cold 60.9
+degrees, against 3.05 MHz and 57.9 degrees before.
 
 Every operating point of every bench comes from ngspice's transient op, a 1 ms transient from
 power-on in 2 µs steps (`[spice] init` of each configuration, 2 ms in the cells' own
@@ -318,9 +320,12 @@ own. All three factor with KLU, which gave the same figures to five digits at tt
 The local loops that neither Tian probe breaks (Cc into the cascode sources around the output
 stage, and the floating class-AB control) are shown by the local bench: a small AC current into
 out, dp, ns1, pg and ng at three input levels, at the lowest stated ibias of 0.95 µA, gives the
-damping ratio of every pole pair. They are stable at every corner in both modes, with no pole pair
-near the right half-plane (rows local_stable_fast and local_stable_lp), but underdamped near
-45 MHz in fast mode and 15 MHz in low power (rows local_damping_fast and local_damping_lp, pending).
+damping ratio of every pole pair. The least damping is 0.460 in the fast mode and 0.447 in low
+power, both at ff_hot, near 30 MHz and 9 MHz (rows local_damping_fast and local_damping_lp, at least
+0.4). The cascode gates are held by 0.5 pF MIMs, so the cascodes keep their gm up to the ring
+frequency, the NMOS cascodes run in weak inversion over a mirror degenerated by res_high_po, and Cc
+is split 0.85 pF into dp and 0.30 pF into ns1. bucor_fc gives the hand figures of ωs and ωL beside
+its devices, and the failure notes the fourteen attempts.
 
 ### Supply current by block
 
@@ -336,17 +341,17 @@ GBW and gain") puts it in bucor_pair. `make results` writes the table from the l
 
 <!-- supply: written by tools/supply_table.py, do not edit by hand -->
 
-At tt and 1.8 V, averaged over the settled window of the supply bench. Run: `signoff sim signoff/bucor.toml supply --corner tt` of 2026-12-26 on commit 66523db.
+At tt and 1.8 V, averaged over the settled window of the supply bench. Run: `signoff run signoff/bucor.toml` of 2026-12-26 on commit 96f35ce.
 
 | Block | Fast (µA) | Low power (µA) | Budget, fast / low power (µA) |
 |---|---|---|---|
 | bucor_bias | 5.57 | 1.93 | 5 / 3 |
-| bucor_lshift | 9.10 | 1.88 | 8 / 1.6 |
+| bucor_lshift | 9.13 | 1.88 | 8 / 1.6 |
 | bucor_pair | 7.96 | 3.95 | 15.5 / 3.5 |
 | bucor_fbota | 12.8 | 5.19 | 6 / 1.5 |
-| bucor_fc | 27.8 | 5.54 | 12 / 2.4 |
-| bucor_out | 22.0 | 5.54 | 24 / 5 |
-| total (idd_ua) | 85.2 | 24.0 | 70.5 / 17 |
+| bucor_fc | 27.9 | 5.53 | 12 / 2.4 |
+| bucor_out | 24.4 | 3.20 | 24 / 5 |
+| total (idd_ua) | 87.7 | 21.7 | 70.5 / 17 |
 
 <!-- end of supply -->
 
@@ -441,28 +446,32 @@ models still make their draws there, so each block keeps the values it has with 
 everywhere. Its 420 runs took 1,177 s on 2 cores of this machine, and a failed run fails the
 target.
 
-A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit fa61379) took 1,564 s
-on 8 cores, of which the spec check of signoff/bucor.toml took 1,184 s and its planted faults 338 s.
-Its runs took 10,139 core-seconds, the sum over every run folder that `.ci/run` prints
-(tools/run_times.py), so a 2-core machine needs about 90 minutes. The run of commit 23c7eca, whose
-figures fill the tables above, took 1,738 s and 11,469 core-seconds on the same netlists. Per bench
-of the run of commit fa61379, in core-seconds:
+A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit 96f35ce) took 1,301 s
+on 8 cores, of which the spec check of signoff/bucor.toml took 1,144 s and its planted faults 107 s.
+Its runs took 9,141 core-seconds, the sum over every run folder that `.ci/run` prints
+(tools/run_times.py), so a 2-core machine needs about 80 minutes, and a machine 15 % slower about
+10,500 core-seconds. The figures in the tables above come from this run. Per bench, in
+core-seconds:
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| offset (search and dwells) | 300 | 4,001 |
-| loop | 10 | 1,034 |
-| local | 10 | 918 |
-| burst | 5 | 673 |
-| startup | 10 | 609 |
-| modeswitch | 5 | 417 |
-| gmloop | 10 | 379 |
-| gmsweep | 5 | 218 |
-| step | 10 | 185 |
-| model | 5 | 123 |
-| track, trim_offset, flow, noise, trim_ratio, trim_cap, supply, logic | 23 | 366 |
-| drawn cells' own rows | 9 | 32 |
-| faults: swapped_ota_inputs, halved_cc, swapped_offset_bits, ready_early | 18 | 1,186 |
+| offset (search and dwells) | 300 | 4,684 |
+| local | 10 | 946 |
+| burst | 5 | 835 |
+| modeswitch | 5 | 452 |
+| loop | 10 | 336 |
+| gmsweep | 5 | 266 |
+| step | 10 | 214 |
+| gmloop | 10 | 199 |
+| startup | 10 | 182 |
+| model | 5 | 138 |
+| track | 10 | 134 |
+| trim_offset, flow, noise, trim_ratio, trim_cap, supply, logic | 13 | 292 |
+| drawn cells' own rows | 9 | 39 |
+| faults: swapped_ota_inputs 181, halved_cc 154, swapped_offset_bits 90, ready_early 1 | 18 | 426 |
+
+The burst record grew from 13.6 µs to 14.4 µs after this run, to hold the controller's counts of 44 and 71
+clocks, which come from its modeswitch figures.
 
 One offset run takes about 13 s of one core with eight side by side: two transient operating points
 of 1 ms (at 27 °C and 1.8 V for the search, and at the corner) and 5.3 ms of dwells in steps of
