@@ -45,11 +45,12 @@ current is at most 26 nA at 1.8 V. A source resistance Rs adds an error of Rs·(
 passives (`signoff sim sweeps/datasheet.toml psrr --at fast=0,1`, the input-resistance half of
 `make datasheet`, of 2026-12-26 on commit d43e5af, extracted core).
 
-The rows are judged at 1 µA of ibias. Every locked row of the loop, gmloop, step and track benches
-also holds at 0.95 µA and at 1.2 µA at all five corners (schematic netlists, runs of
-`signoff sim signoff/bucor.toml loop gmloop step track --at ibias=...`). The low end is set by the
-fast-mode GBW at ss_hot, 3.28 MHz at 0.95 µA. At 0.9 µA, with an earlier Cc of 2 × 0.7 pF, it was
-2.93 MHz.
+The rows are judged at 1 µA of ibias. Every locked row of the loop and step benches also holds at
+0.95 µA and at 1.2 µA at all five corners (`signoff sim signoff/bucor.toml loop step
+--at ibias=0.95e-6,1.2e-6` of 2026-12-26 on the netlists of commit 96f35ce). The low end is set by
+the fast-mode GBW at ss_hot, 3.29 MHz at 0.95 µA, and the phase margin is least at ff_cold and
+1.2 µA, 60.3 degrees. The gmloop and track benches were last run at those currents before the
+local loops were damped.
 
 ## Cells
 
