@@ -320,8 +320,8 @@ transient operating point (figures are the least damping at tt unless named):
     0.46 low power (ff_cold), with pm_fast 59.0 degrees at ff_cold.
 12. The top sources at L = 4 um for their matching: 0.51 low power at ff_cold.
     The extra damping paid for 0.75 pF of Cc on dp with 0.35 pF on ns1, which
-    brought pm_fast at ff_cold to 60.8 degrees and gbw_fast at ss_hot to 3.53 MHz.
-
+    brought pm_fast at ff_cold to 60.8 degrees and gbw_fast at ss_hot to
+    3.53 MHz.
 13. With Cc 0.75 pF on dp and 0.35 pF on ns1 and the mirror at 8/1, the scratch
     runs over every corner gave a least damping of 0.476 fast (ss_hot) and 0.451
     low power (ff_hot). But make offset-shares then gave bucor_fc 3.61 mV of the
@@ -465,7 +465,7 @@ voltage times the divider ratio. To show that it holds, the codes of every
 sample were found at 27 C and 1.8 V and held at each corner, on the schematic
 netlists before any trim was drawn (``signoff sim signoff/bucor.toml offset
 --schematic``, all five corners, 30 samples, both modes, 2026-12-25). The
-largest |out - inp| over the five levels was:
+largest ``|out - inp|`` over the five levels was:
 
 ========  =========  ================
 Corner    Fast (mV)  Low power (mV)

@@ -89,8 +89,9 @@ the small MIM and its bank carries MIM plates alone, and no trim adds a device a
 offset correction is a voltage from ibias and poly alone, so it keeps its value at the input over
 temperature and supply as long as ibias comes from a voltage across a resistor of the same kind.
 Every unit of the offset current enters the same follower whichever way it is steered, so the
-follower current does not move with the code. The steps and ranges are from the trim benches at tt in the CI run of commit 23c7eca
-(trim_ratio, trim_cap, trim_offset). The ranges cover more than 4 σ of the spread of the untrimmed
+follower current does not move with the code. The steps and ranges are from the trim benches at
+tt in the CI run of commit 96f35ce (trim_ratio, trim_cap, trim_offset), the same as before the
+local loops were damped. The ranges cover more than 4 σ of the spread of the untrimmed
 samples, and no code of the search comes within 12 steps of either end.
 
 ### Test procedure
@@ -399,20 +400,24 @@ Nothing is typed in or kept between runs.
 
 The one-third weighting of the dividers lowers HD2 by 9.3 dB and HD3 by 18.9 dB against the same
 pair driven directly, near 20·log10 3 and 40·log10 3 (model bench at tt in the CI run of commit
-b22bfe9). The model's THD of a 1.4 Vpp 1 kHz tone at 1.8 V, −98.4 dB at tt in the CI run of commit
-23c7eca, comes from the pair's curve and the second stage's gain at three output levels, over 64
+b22bfe9). The model's THD of a 1.4 Vpp 1 kHz tone at 1.8 V, −95.4 dB at tt in the CI run of commit
+96f35ce (−98.4 dB before the local loops were damped), comes from the pair's curve and the second stage's gain at three output levels, over 64
 coherent periods. `make thd` runs the same tone through the transistor buffer (benches/thd.sp, a
 2 ms settle and 16 coherent periods in 100 ns steps at a reltol of 1e-6, extracted core) and takes
 its spectrum with the model's own functions. It gives −116.0 dB in fast mode (HD2 −120.1 dB, HD3
 −119.6 dB) and −112.7 dB in low power (HD2 −117.2 dB, HD3 −115.8 dB), with the source at −169 dB
-(`make thd` of 2026-12-25 on commit 099de0a, about 30 minutes of one core a mode). The transistor
-run holds the voltage coefficients of the divider strips that the model leaves out, so the model's
-figure is not a lower bound on the distortion: it is about 15 dB pessimistic. Where the model
+(`make thd` of 2026-12-25 on commit 099de0a, about 30 minutes of one core a mode), against the
+model's −98.4 dB on that design. `make thd` has not been run since the local loops were damped.
+The transistor run holds the voltage coefficients of the divider strips that the model leaves out,
+so the model's figure is not a lower bound on the distortion: it was about 15 dB pessimistic. Where the model
 overstates it has not been traced; its second stage's gain rests on three output levels only.
 
-The planted halved Cc moves the model with the transistors. At tt the model gives 4.45 MHz and the
-loop 4.37 MHz on the design, and 8.21 MHz and 7.65 MHz with the patch (runs of
-`signoff sim signoff/bucor.toml model --corner tt` on the design and on a patched copy).
+The planted halved Cc moves the model with the transistors. At tt the model gave 4.45 MHz and the
+loop 4.37 MHz on the design of commit 23c7eca, and 8.21 MHz and 7.65 MHz with the patch (runs of
+`signoff sim signoff/bucor.toml model --corner tt` on the design and on a patched copy). On the
+present design the model gives 4.24 MHz and the loop 4.56 MHz at tt (CI run of commit 96f35ce), and
+7.01 MHz and 7.92 MHz with the patch (`signoff sim signoff/bucor.toml model --corner tt` of
+2026-12-26 on a patched copy of commit 1b29198).
 
 ## Datasheet
 
