@@ -275,8 +275,9 @@ covers it. Figures in the last column of cases
      - The loop, gmloop and start-up benches run one buffer at a time, the
        start-up bench in steps of up to 0.5 us, and the three-buffer benches
        factor with KLU. The faults run on those benches.
-     - The clean-clone CI run of commit 96f35ce: 1,301 s on 8 cores and 9,141
-       core-seconds (11,469 for the run of commit 23c7eca).
+     - The clean-clone CI runs of commit 96f35ce (1,301 s on 8 cores and 9,141
+       core-seconds) and commit 1b29198 (1,304 s and 8,999 core-seconds),
+       against 1,738 s and 11,469 core-seconds for the run of commit 23c7eca.
 
 Margins before the rest is drawn
 --------------------------------

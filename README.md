@@ -477,7 +477,9 @@ core-seconds:
 | faults: swapped_ota_inputs 181, halved_cc 154, swapped_offset_bits 90, ready_early 1 | 18 | 426 |
 
 The burst record grew from 13.6 µs to 14.4 µs after this run, to hold the controller's counts of 44 and 71
-clocks, which come from its modeswitch figures.
+clocks, which come from its modeswitch figures. The clean-clone CI run of commit 1b29198, with that
+record and those counts, gave the same figures (main_burst 1.53 mV at ff_hot) in 1,304 s and 8,999
+core-seconds (burst 905, local 847).
 
 One offset run takes about 13 s of one core with eight side by side: two transient operating points
 of 1 ms (at 27 °C and 1.8 V for the search, and at the corner) and 5.3 ms of dwells in steps of
