@@ -9,7 +9,10 @@ import sys
 import time
 import tomllib
 
-LEVELS = (0, 25, 50, 75, 100)
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from bucor.measure import UNTRIMMED_LEVELS, level_volts  # noqa: E402
+
+LEVELS = tuple(round(100 * level) for level in UNTRIMMED_LEVELS)
 MODES = {"1": "fast", "0": "low power"}
 EVERY = "all"
 SWITCH_OFF = ".param MC_MM_SWITCH=0"
@@ -111,7 +114,7 @@ def superposition_residual(single, every):
 
 
 def table(results, blocks, samples, vdd):
-    header = "| Mismatch in | " + " | ".join(f"{0.1 + level / 100 * (vdd - 0.2):.1f} V" for level in LEVELS) + " |"
+    header = "| Mismatch in | " + " | ".join(f"{level_volts(level / 100, vdd):.1f} V" for level in LEVELS) + " |"
     lines = [f"Untrimmed out - inp at tt and {vdd:g} V, {samples} mismatch samples (seeds 1 to {samples}): "
              "sigma (mean) in mV."]
     for mode, name in MODES.items():

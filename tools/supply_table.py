@@ -89,7 +89,8 @@ def main():
 
     logs = list(options.runs.glob("*/post.log"))
     day = datetime.date.fromtimestamp(max(log.stat().st_mtime for log in logs)).isoformat()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=options.runs.resolve()).stdout.strip()
     run = f"`{options.command}` of {day} on commit {commit or 'unknown'}"
     text = options.readme.read_text()
     if BEGIN not in text or END not in text:
