@@ -110,7 +110,7 @@ blocks from schematics with estimated wire loads.
 
 .. characteristics: written by tools/results.py, do not edit by hand
 
-Run: ``signoff run signoff/bucor.toml`` of 2026-12-26 on commit 96f35ce.
+Run: ``signoff run signoff/bucor.toml`` of 2026-12-26 on commit 1b29198.
 
 .. list-table::
    :header-rows: 1
@@ -140,9 +140,9 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-26 on commit 96f35ce.
      - extracted core
      - met
    * - Whole buffer driven by its mode controller in the run (RTL through d_cosim, fast through a kit standard cell): largest \|out - inp\| while ready is high, through bursts at three input levels (main_burst)
-     - 0.85
-     - 1.07
-     - 1.69
+     - 0.741
+     - 0.968
+     - 1.53
      - ≤ 2
      - mV
      - extracted core
@@ -356,17 +356,17 @@ Run: ``signoff run signoff/bucor.toml`` of 2026-12-26 on commit 96f35ce.
      - routed netlist
      - met
    * - Mode controller, worst setup slack at slow and fast corners with 5 % derate (flow_setup)
-     - 38
-     - 38
-     - 38
+     - 37.9
+     - 37.9
+     - 37.9
      - ≥ 0
      - ns
      - routed netlist
      - met
    * - Mode controller, worst hold slack at slow and fast corners with 5 % derate (flow_hold)
-     - 0.172
-     - 0.172
-     - 0.172
+     - 0.198
+     - 0.198
+     - 0.198
      - ≥ 0
      - ns
      - routed netlist
@@ -612,7 +612,7 @@ hold at every supply and temperature. The README gives the procedure and the err
 
 .. trim: written by tools/results.py, do not edit by hand
 
-Worst over 30 samples and the five levels at each corner and mode. Run: ``signoff run signoff/bucor.toml`` of 2026-12-26 on commit 96f35ce.
+Worst over 30 samples and the five levels at each corner and mode. Run: ``signoff run signoff/bucor.toml`` of 2026-12-26 on commit 1b29198.
 
 .. list-table::
    :header-rows: 1

@@ -225,7 +225,7 @@ covers it. Figures in the last column of cases
        and the top sources and the output PMOS are longer (failure notes,
        local loops, attempts 4 to 14).
      - local_damping_fast 0.460 and local_damping_lp 0.447 at least (ff_hot),
-       clean-clone CI run of commit 96f35ce.
+       clean-clone CI run of commit 1b29198, extracted core.
    * - 24
      - The review table had no rows for the trim plan or these repairs.
      - low
@@ -268,7 +268,8 @@ covers it. Figures in the last column of cases
        stage runs 8:1 between the modes. The vref divider's power-down line
        belongs to the power-down, which is not built yet.
      - idd_lp 21.7 uA and idd_fast 87.7 uA at tt, with bucor_out at 3.2 uA in
-       low power, clean-clone CI run of commit 96f35ce. pd_idd: not built yet.
+       low power, clean-clone CI run of commit 1b29198, extracted core.
+       pd_idd: not built yet.
    * - 29
      - The new benches would break the CPU budget (finding 19).
      - high
@@ -284,12 +285,14 @@ Margins before the rest is drawn
 
 bucor_fc, bucor_out and bucor_bias are still schematics with estimated wire
 loads, and their drawn wiring will take some of each margin. The targets below
-are design targets, not rows. The figures are the worst corner of the
-clean-clone CI run of commit 96f35ce, on the same netlists as the locked rows,
-against the CI run of commit 4ae3815.
+are design targets, not rows. The figures are the worst corner of the final
+clean-clone CI run, commit 1b29198, on the same netlists as the locked rows
+(extracted core with bucor_fc, bucor_out and bucor_bias as schematics), against
+the CI run of commit 4ae3815. The run of commit 96f35ce gave the same figures
+for these rows.
 
 =============================  ==========================  ==============================  ===================  ========
-Figure                         Before (4ae3815)            Now (96f35ce)                   Target               Status
+Figure                         Before (4ae3815)            Now (1b29198)                   Target               Status
 =============================  ==========================  ==============================  ===================  ========
 gbw_fast, gbw_lp               3.05 MHz, 0.766 MHz         3.43 MHz, 0.873 MHz (ss_hot)    3.3 MHz, 0.66 MHz    met
 pm_fast, pm_lp                 57.9, 64.3 deg              60.9, 66.2 deg (ff_cold)        60 deg               met

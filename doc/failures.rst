@@ -257,8 +257,10 @@ Attempt 1: the fc mirror became 8/1 devices over 16.6 kohm of res_high_po,
 whose current noise is near 4kT/R rather than that of the device's gm, and the
 fc top sources went from L = 2 um to 4 um, a quarter of the flicker noise
 density for the same current. noise gave 175.7 nV/rtHz at tt and 211.6 nV/rtHz
-at ff_hot (`signoff sim signoff/bucor.toml noise` on the netlists of the damped
-local loops), against 185 and 219 before. By the breakdown above, the two pair
+at ff_hot (`signoff sim signoff/bucor.toml noise` on the netlists of commit
+2184144, extracted core), against 185 and 219 before. With the mirror at 12/1.5
+the CI run of commit 1b29198 gives 169.8 nV/rtHz at tt and 204.3 nV/rtHz at
+ff_hot. By the breakdown above, the two pair
 devices alone give about 107 nV/rtHz at tt, so 150 nV/rtHz also needs a larger
 pair or more of its current.
 
@@ -346,7 +348,7 @@ out moved by 23 mV to 59 mV before the loop pulled it back. The top sources at
 L = 4 um put twice the gate area on the cell's ib node, which alone cost 0.26 us
 of to_fast at ss_hot (the same circuit with L = 2 um gave 1.11 us and 1.82 us).
 With the mirror at 12/1.5 and Cc of 0.85 pF and 0.30 pF the clean-clone CI run of
-commit 96f35ce gave 1.47 us and 2.34 us at ss_hot. Both stay within the stretch
+commit 96f35ce (extracted core) gave 1.47 us and 2.34 us at ss_hot. Both stay within the stretch
 rows (2 us and 10 us). The controller's counts were set again from these worst
 figures with 50 % margin (44 and 71 clocks), and the burst record grew to hold
 both counts.
@@ -368,7 +370,8 @@ fast mode), bucor_fc second (2.9 mV) and bucor_pair third (2.0 mV). Attempts:
 3. bucor_fc: the mirror at 12/1.5. Its low-power share fell to 2.73 mV
    (``make offset-shares`` on the netlists of commit 8fd45bd).
 
-The clean-clone CI run of commit 96f35ce gave sigma of 4.66 mV to 5.25 mV in the
+The clean-clone CI run of commit 96f35ce (extracted core, the same figures in the
+run of commit 1b29198) gave sigma of 4.66 mV to 5.25 mV in the
 fast mode and 4.78 mV to 5.68 mV in low power, but the mean of the samples grew
 in low power to 1.0 mV to 1.6 mV at ff_cold, and the worst figure is 18.6 mV
 (ff_cold, level 1, low power, mean 1.60 mV, sigma 5.68 mV) and 16.3 mV in the

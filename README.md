@@ -47,7 +47,8 @@ passives (`signoff sim sweeps/datasheet.toml psrr --at fast=0,1`, the input-resi
 
 The rows are judged at 1 µA of ibias. Every locked row of the loop and step benches also holds at
 0.95 µA and at 1.2 µA at all five corners (`signoff sim signoff/bucor.toml loop step
---at ibias=0.95e-6,1.2e-6` of 2026-12-26 on the netlists of commit 96f35ce). The low end is set by
+--at ibias=0.95e-6,1.2e-6` of 2026-12-26 on the netlists of commit 96f35ce, extracted core with the
+other blocks as schematics). The low end is set by
 the fast-mode GBW at ss_hot, 3.29 MHz at 0.95 µA, and the phase margin is least at ff_cold and
 1.2 µA, 60.3 degrees. The gmloop and track benches were last run at those currents before the
 local loops were damped.
@@ -136,7 +137,7 @@ settle_mc_fast, settle_mc_lp and trim_codes_inside judge these figures.
 
 <!-- trim: written by tools/results.py, do not edit by hand -->
 
-Worst over 30 samples and the five levels at each corner and mode. Run: `signoff run signoff/bucor.toml` of 2026-12-26 on commit 96f35ce.
+Worst over 30 samples and the five levels at each corner and mode. Run: `signoff run signoff/bucor.toml` of 2026-12-26 on commit 1b29198.
 
 | Corner | Mode | Before trim, 3σ (mV) | Codes held, worst (mV) | Sample | Step under mismatch, worst (µs) | Sample |
 |---|---|---|---|---|---|---|
@@ -191,13 +192,13 @@ settle_mc_fast and settle_mc_lp.
 
 <!-- results: written by tools/results.py, do not edit by hand -->
 
-Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-26 on commit 96f35ce. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
+Worst figure of each row at each corner, over both modes and every level and sample that the row sets. Run: `signoff run signoff/bucor.toml` of 2026-12-26 on commit 1b29198. Netlists: bucor_fbota, bucor_lshift, bucor_pair from their extracted layouts, the other blocks from schematics with estimated wire loads.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | main_tt | mV | ≤ 10 | 3.35 |  |  |  |  | extracted core | met |
 | main | mV | ≤ 10 | 3.35 | 3.09 | 3.69 | 3.37 | 4.07 | extracted core | met |
-| main_burst | mV | ≤ 2 | 1.07 | 0.85 | 1.18 | 1.29 | 1.69 | extracted core | met |
+| main_burst | mV | ≤ 2 | 0.968 | 0.741 | 0.968 | 1.22 | 1.53 | extracted core | met |
 | gm_var_fast | % | ≤ 3 | 0.00539 | 0.136 | 0.00888 | 0.0113 | 0.00971 | extracted core | met |
 | gbw_fast | MHz | ≥ 3 | 4.47 | 4.25 | 3.43 | 5.3 | 4.23 | extracted core | met |
 | gbw_lp | MHz | ≥ 0.6 | 1.16 | 1.07 | 0.873 | 1.41 | 1.12 | extracted core | met |
@@ -224,8 +225,8 @@ Worst figure of each row at each corner, over both modes and every level and sam
 | logic_bench |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
 | logic_reset |  | ≤ 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations |  | ≤ 0 | 0 |  |  |  |  | routed netlist | met |
-| flow_setup | ns | ≥ 0 | 38 |  |  |  |  | routed netlist | met |
-| flow_hold | ns | ≥ 0 | 0.172 |  |  |  |  | routed netlist | met |
+| flow_setup | ns | ≥ 0 | 37.9 |  |  |  |  | routed netlist | met |
+| flow_hold | ns | ≥ 0 | 0.198 |  |  |  |  | routed netlist | met |
 | settle_fall_fast | us | ≤ 2 | 0.933 | 1.11 | 1.33 | 0.756 | 0.974 | extracted core | met |
 | settle_fall_lp | us | ≤ 10 | 2.7 | 3.44 | 3.44 | 2.09 | 2.19 | extracted core | met |
 | settle_mc_fast | us | ≤ 2 | 0.861 | 1.73 | 1.16 | 0.748 | 0.764 | extracted core | met |
@@ -264,7 +265,8 @@ The main curves, drawn by `make plots` (tools/plots.py) from the same run:
 ![step at tt](doc/plots/step_tt.png)
 
 No row is pending. The untrimmed offset rows (offset_l0 to offset_l100) are met with 18.6 mV at
-worst (ff_cold, level 1, low power: mean 1.60 mV, σ 5.68 mV), above the design target of 16 mV.
+worst (ff_cold, level 1, low power: mean 1.60 mV, σ 5.68 mV, CI run of commit 1b29198, extracted
+core), above the design target of 16 mV.
 σ fell from 6.1 mV to 5.7 mV at most with the follower sources and the folded cascode's top sources
 and mirror enlarged, but the low-power mean grew (failure notes, untrimmed offset). With an earlier
 netlist of the same layout, whose devices drew other mismatch values, the offset reached -22.9 mV
@@ -303,7 +305,7 @@ The offset trim's strip and its bypass MIM put a doublet near 2.8 MHz in front o
 Above it the gate follows its follower through the MIM divided by the gate's own 0.3 pF, which
 costs up to 9 % of gm at the crossover, and the model carries the doublet through its swept gm
 block. With the local loops damped, gbw_fast at ss_hot is 3.43 MHz and pm_fast at ff_cold 60.9
-degrees, against 3.05 MHz and 57.9 degrees before.
+degrees (CI run of commit 1b29198, extracted core), against 3.05 MHz and 57.9 degrees before.
 
 Every operating point of every bench comes from ngspice's transient op, a 1 ms transient from
 power-on in 2 µs steps (`[spice] init` of each configuration, 2 ms in the cells' own
@@ -323,7 +325,8 @@ The local loops that neither Tian probe breaks (Cc into the cascode sources arou
 stage, and the floating class-AB control) are shown by the local bench: a small AC current into
 out, dp, ns1, pg and ng at three input levels, at the lowest stated ibias of 0.95 µA, gives the
 damping ratio of every pole pair. The least damping is 0.460 in the fast mode and 0.447 in low
-power, both at ff_hot, near 30 MHz and 9 MHz (rows local_damping_fast and local_damping_lp, at least
+power, both at ff_hot, near 30 MHz and 9 MHz (CI run of commit 1b29198, extracted core with the
+other blocks as schematics) (rows local_damping_fast and local_damping_lp, at least
 0.4). The cascode gates are held by 0.5 pF MIMs, so the cascodes keep their gm up to the ring
 frequency, the NMOS cascodes run in weak inversion over a mirror degenerated by res_high_po, and Cc
 is split 0.85 pF into dp and 0.30 pF into ns1. bucor_fc gives the hand figures of ωs and ωL beside
@@ -343,7 +346,7 @@ GBW and gain") puts it in bucor_pair. `make results` writes the table from the l
 
 <!-- supply: written by tools/supply_table.py, do not edit by hand -->
 
-At tt and 1.8 V, averaged over the settled window of the supply bench. Run: `signoff run signoff/bucor.toml` of 2026-12-26 on commit 96f35ce.
+At tt and 1.8 V, averaged over the settled window of the supply bench. Run: `signoff run signoff/bucor.toml` of 2026-12-26 on commit 1b29198.
 
 | Block | Fast (µA) | Low power (µA) | Budget, fast / low power (µA) |
 |---|---|---|---|
@@ -360,7 +363,7 @@ At tt and 1.8 V, averaged over the settled window of the supply bench. Run: `sig
 In low power the buffer must stay within 22.5 µA less the 0.2 µA kept for a bias-good detector.
 The cut that reaches it is in the output stage: its stacks run 8:1 between the modes (2 µA and
 0.25 µA), which puts the low-power quiescent current near 2 µA and takes bucor_out from 5.5 µA to
-about 3.2 µA. It put the low-power gain at ff_hot and VDD − 0.2 V at risk, because the output PMOS
+3.2 µA (the table above, against the supply bench at tt of commit 66523db, schematic bucor_out). It put the low-power gain at ff_hot and VDD − 0.2 V at risk, because the output PMOS
 then leaves less Vsg for the top source and cascode under pg, and the output PMOS at L = 1.5 µm
 restores it (failure notes, local loops). The cuts still open, with the rows each one risks:
 
@@ -452,34 +455,31 @@ models still make their draws there, so each block keeps the values it has with 
 everywhere. Its 420 runs took 1,177 s on 2 cores of this machine, and a failed run fails the
 target.
 
-A whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit 96f35ce) took 1,301 s
-on 8 cores, of which the spec check of signoff/bucor.toml took 1,144 s and its planted faults 107 s.
-Its runs took 9,141 core-seconds, the sum over every run folder that `.ci/run` prints
+The last whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit 1b29198) took
+1,304 s on 8 cores, of which the spec check of signoff/bucor.toml took 1,148 s and its planted faults
+105 s. Its runs took 8,999 core-seconds, the sum over every run folder that `.ci/run` prints
 (tools/run_times.py), so a 2-core machine needs about 80 minutes, and a machine 15 % slower about
-10,500 core-seconds. The figures in the tables above come from this run. Per bench, in
-core-seconds:
+10,400 core-seconds. The figures in the tables above come from this run. The run of commit 96f35ce,
+on the same analog netlists with the controller's earlier counts of 41 and 63 clocks and a burst
+record of 13.6 µs, took 1,301 s and 9,141 core-seconds and gave the same figures but for main_burst
+(1.69 mV at ff_hot) and the flow's slack. Per bench of the run of commit 1b29198, in core-seconds:
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| offset (search and dwells) | 300 | 4,684 |
-| local | 10 | 946 |
-| burst | 5 | 835 |
-| modeswitch | 5 | 452 |
-| loop | 10 | 336 |
-| gmsweep | 5 | 266 |
-| step | 10 | 214 |
-| gmloop | 10 | 199 |
-| startup | 10 | 182 |
-| model | 5 | 138 |
+| offset (search and dwells) | 300 | 4,663 |
+| burst | 5 | 905 |
+| local | 10 | 847 |
+| modeswitch | 5 | 386 |
+| loop | 10 | 331 |
+| gmsweep | 5 | 251 |
+| step | 10 | 206 |
+| startup | 10 | 201 |
+| gmloop | 10 | 198 |
+| model | 5 | 135 |
 | track | 10 | 134 |
-| trim_offset, flow, noise, trim_ratio, trim_cap, supply, logic | 13 | 292 |
-| drawn cells' own rows | 9 | 39 |
-| faults: swapped_ota_inputs 181, halved_cc 154, swapped_offset_bits 90, ready_early 1 | 18 | 426 |
-
-The burst record grew from 13.6 µs to 14.4 µs after this run, to hold the controller's counts of 44 and 71
-clocks, which come from its modeswitch figures. The clean-clone CI run of commit 1b29198, with that
-record and those counts, gave the same figures (main_burst 1.53 mV at ff_hot) in 1,304 s and 8,999
-core-seconds (burst 905, local 847).
+| trim_offset, flow, trim_ratio, noise, trim_cap, supply, logic | 13 | 292 |
+| drawn cells' own rows | 9 | 35 |
+| faults: swapped_ota_inputs 180, halved_cc 149, swapped_offset_bits 86, ready_early 1 | 18 | 416 |
 
 One offset run takes about 13 s of one core with eight side by side: two transient operating points
 of 1 ms (at 27 °C and 1.8 V for the search, and at the corner) and 5.3 ms of dwells in steps of
