@@ -72,7 +72,9 @@ Modes and the controller
 The low-power mode is the normal state. It meets every row of the specification with a quarter
 of the fast mode's current, at a GBW between 0.87 MHz and 1.4 MHz. The fast mode raises every bias
 current by switching mirror fingers at their gates, so no switch sits in the signal path, and the
-GBW rises to between 3.4 MHz and 5.3 MHz (CI run of commit 96f35ce). Cc is the same in both modes.
+GBW rises to between 3.4 MHz and 5.3 MHz (CI run of commit 96f35ce). Both ranges hold with the output
+between 0.2 V and VDD − 0.2 V, and the GBW is lower within 0.2 V of either rail. Cc is the same in
+both modes.
 
 bucor_ctrl (logic/bucor_ctrl.sv) synchronises burst_req to clk in two flip-flops. When the
 synchronised request rises it raises fast, holds ready low for FAST_CYCLES clocks and then raises
@@ -107,6 +109,31 @@ Min and max are taken over the five corners (tt at 1.8 V and 27 °C, ss at 1.62 
 sets none, and every level and sample of the row. Typ is the worst figure at tt. The extracted
 core means bucor_lshift, bucor_pair and bucor_fbota from their extracted layouts and the other
 blocks from schematics with estimated wire loads.
+
+Every bench of the whole buffer drives inp through a 1 kΩ source, loads out with 2 pF and
+sources 1 µA into ibias where its row names no other value. The figures of three groups of rows
+hold only under the conditions of their bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Condition of the figures
+   * - gbw_fast, gbw_lp, pm_fast, pm_lp, gain_fast, gain_lp, and the load figures under "Load
+       capacitance"
+     - The input, and with it the output, is held at five levels evenly spaced from 0.2 V to
+       VDD − 0.2 V, and the worst level is given. Within 0.2 V of either rail the output stage loses gain, and the GBW and phase
+       margin are lower than these figures; no bench measures them there. The output range of
+       0.1 V to VDD − 0.1 V in the pin table is that of the tracking rows main_tt and main.
+   * - settle_fast, settle_lp, settle_fall_fast, settle_fall_lp, settle_mc_fast, settle_mc_lp
+     - The input steps between 0.1 V and 1.5 V in 10 ns from a 1 kΩ source, and the output has
+       settled once it stays within 0.1 % of its 1.4 V step about its final value. A larger source
+       resistance lengthens the step; no bench runs another.
+   * - startup_gmloop, startup_out
+     - The supply and the ibias current ramp together from 0 in 100 µs, and the errors are read
+       500 µs after the end of the ramp, with the input at 0.1 V, VDD/2 and VDD − 0.1 V. After
+       power-up the output approaches its DC accuracy with the dividers' time constant, about 64 µs
+       at nominal passives, so a reading taken sooner after the ramp carries a larger error.
 
 .. characteristics: written by tools/results.py, do not edit by hand
 
@@ -566,10 +593,13 @@ Load capacitance
 
 The buffer is compensated for the 2 pF sampling capacitor. A larger load lowers the output pole,
 so the phase margin falls. At ff_cold, the corner with the least margin, the fast mode keeps
-57.9, 55.3 and 50.8 degrees at 2, 5 and 10 pF, and the low-power mode 64.3, 62.7 and 60.1 degrees
-(``make datasheet`` of 2026-12-25 on commit 099de0a, worst of the loop bench's three levels).
-Loads above about 5 pF take the fast mode below 55 degrees. The doublet of the offset trim costs
-about 5 degrees of this against the core before the trims.
+60.9, 55.2 and 46.4 degrees at 2, 5 and 10 pF, and the low-power mode 66.2, 61.5 and 53.7 degrees,
+the worst of five output levels from 0.2 V to VDD − 0.2 V (``signoff sim sweeps/datasheet.toml
+loop --corner ff_cold --at fast=0,1 --at cload=2p,5p,10p``, the load half of ``make datasheet``,
+of 2026-12-26 on commit fa820ba, extracted core). Loads above about 5 pF take the fast mode below
+55 degrees, and the low-power mode falls below 55 degrees between 5 and 10 pF. Within 0.2 V of
+either rail the phase margin is lower than these figures; no bench measures it there. The doublet
+of the offset trim costs about 5 degrees of this against the core before the trims.
 
 Supply rejection
 ----------------

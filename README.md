@@ -45,13 +45,13 @@ current is at most 26 nA at 1.8 V. A source resistance Rs adds an error of Rs·(
 passives (`signoff sim sweeps/datasheet.toml psrr --at fast=0,1`, the input-resistance half of
 `make datasheet`, of 2026-12-26 on commit d43e5af, extracted core).
 
-The rows are judged at 1 µA of ibias. Every locked row of the loop and step benches also holds at
-0.95 µA and at 1.2 µA at all five corners (`signoff sim signoff/bucor.toml loop step
---at ibias=0.95e-6,1.2e-6` of 2026-12-26 on the netlists of commit 96f35ce, extracted core with the
-other blocks as schematics). The low end is set by
-the fast-mode GBW at ss_hot, 3.29 MHz at 0.95 µA, and the phase margin is least at ff_cold and
-1.2 µA, 60.3 degrees. The gmloop and track benches were last run at those currents before the
-local loops were damped.
+The rows are judged at 1 µA of ibias. Every locked row of the loop and step benches, with the output
+between 0.2 V and VDD − 0.2 V and the steps from a 1 kΩ source, also holds at 0.95 µA and at 1.2 µA
+at all five corners (`signoff sim signoff/bucor.toml loop step --at ibias=0.95e-6,1.2e-6` of
+2026-12-26 on the netlists of commit 96f35ce, extracted core with the other blocks as schematics).
+The low end is set by the fast-mode GBW at ss_hot, 3.29 MHz at 0.95 µA, and the phase margin is
+least at ff_cold and 1.2 µA, 60.3 degrees. The gmloop and track benches were last run at those
+currents before the local loops were damped.
 
 ## Cells
 
@@ -132,8 +132,8 @@ this budget:
 
 The offset bench measures every mismatch sample untrimmed at the corner, runs the search at 27 °C
 and 1.8 V on that sample, and measures it again with the codes held at the corner, together with
-the spec's step. The table gives the worst of each over the 30 samples. The rows offset_trimmed,
-settle_mc_fast, settle_mc_lp and trim_codes_inside judge these figures.
+the spec's step from a 1 kΩ source. The table gives the worst of each over the 30 samples. The rows
+offset_trimmed, settle_mc_fast, settle_mc_lp and trim_codes_inside judge these figures.
 
 <!-- trim: written by tools/results.py, do not edit by hand -->
 
@@ -189,6 +189,16 @@ settle_mc_fast and settle_mc_lp.
 ![bucor_fbota](doc/plots/bucor_fbota.png)
 
 ## Results
+
+Every bench of the whole buffer drives inp through a 1 kΩ source, loads out with 2 pF and
+sources 1 µA into ibias where its row names no other value. Three groups of rows hold only under
+the conditions of their bench:
+
+| Rows | Condition of the figures |
+|---|---|
+| gbw_fast, gbw_lp, pm_fast, pm_lp, gain_fast, gain_lp | The input, and with it the output, is held at five levels evenly spaced from 0.2 V to VDD − 0.2 V, and the worst level is given. Within 0.2 V of either rail the output stage loses gain, and the GBW and phase margin are lower than these figures; no bench measures them there. The output range of 0.1 V to VDD − 0.1 V is that of the tracking rows main_tt and main. |
+| settle_fast, settle_lp, settle_fall_fast, settle_fall_lp, settle_mc_fast, settle_mc_lp | The input steps between 0.1 V and 1.5 V in 10 ns from a 1 kΩ source, and the output has settled once it stays within 0.1 % of its 1.4 V step about its final value. A larger source resistance lengthens the step; no bench runs another. |
+| startup_gmloop, startup_out | The supply and the ibias current ramp together from 0 in 100 µs, and the errors are read 500 µs after the end of the ramp, with the input at 0.1 V, VDD/2 and VDD − 0.1 V. After power-up the output approaches its DC accuracy with the dividers' time constant, about 64 µs at nominal passives, so a reading taken sooner after the ramp carries a larger error. |
 
 <!-- results: written by tools/results.py, do not edit by hand -->
 
