@@ -277,7 +277,8 @@ covers it. Figures in the last column of cases
        start-up bench in steps of up to 0.5 us, and the three-buffer benches
        factor with KLU. The faults run on those benches.
      - The clean-clone CI runs of commit 96f35ce (1,301 s on 8 cores and 9,141
-       core-seconds) and commit 1b29198 (1,304 s and 8,999 core-seconds),
+       core-seconds), commit 1b29198 (1,304 s and 8,999 core-seconds) and
+       commit d370538 (1,427 s and 10,159 core-seconds, on the same netlists),
        against 1,738 s and 11,469 core-seconds for the run of commit 23c7eca.
 
 Margins before the rest is drawn
@@ -288,8 +289,8 @@ loads, and their drawn wiring will take some of each margin. The targets below
 are design targets, not rows. The figures are the worst corner of the final
 clean-clone CI run, commit 1b29198, on the same netlists as the locked rows
 (extracted core with bucor_fc, bucor_out and bucor_bias as schematics), against
-the CI run of commit 4ae3815. The run of commit 96f35ce gave the same figures
-for these rows.
+the CI run of commit 4ae3815. The runs of commits 96f35ce and d370538 gave the
+same figures for these rows.
 
 =============================  ==========================  ==============================  ===================  ========
 Figure                         Before (4ae3815)            Now (1b29198)                   Target               Status

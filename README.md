@@ -465,31 +465,33 @@ models still make their draws there, so each block keeps the values it has with 
 everywhere. Its 420 runs took 1,177 s on 2 cores of this machine, and a failed run fails the
 target.
 
-The last whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit 1b29198) took
-1,304 s on 8 cores, of which the spec check of signoff/bucor.toml took 1,148 s and its planted faults
-105 s. Its runs took 8,999 core-seconds, the sum over every run folder that `.ci/run` prints
-(tools/run_times.py), so a 2-core machine needs about 80 minutes, and a machine 15 % slower about
-10,400 core-seconds. The figures in the tables above come from this run. The run of commit 96f35ce,
-on the same analog netlists with the controller's earlier counts of 41 and 63 clocks and a burst
-record of 13.6 µs, took 1,301 s and 9,141 core-seconds and gave the same figures but for main_burst
-(1.69 mV at ff_hot) and the flow's slack. Per bench of the run of commit 1b29198, in core-seconds:
+The last whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit d370538) took
+1,427 s on 8 cores, of which the spec check of signoff/bucor.toml took 1,273 s and its planted faults
+105 s. Its runs took 10,159 core-seconds, the sum over every run folder that `.ci/run` prints
+(tools/run_times.py), so a 2-core machine needs about 85 minutes, and a machine 15 % slower about
+11,700 core-seconds, under the 12,000 allowed with little room. It gave the same figure in every row
+as the run of commit 1b29198, on the same netlists, from which the tables above come
+(tools/results.py and tools/supply_table.py on the run of d370538 changed only the commit that the
+README's tables name). That run took 1,304 s and 8,999 core-seconds. The difference lies in the
+local, burst and modeswitch benches, whose decks are the same in both runs (847, 905 and 386
+core-seconds then); its cause has not been traced. Per bench of the run of commit d370538, in core-seconds:
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| offset (search and dwells) | 300 | 4,663 |
-| burst | 5 | 905 |
-| local | 10 | 847 |
-| modeswitch | 5 | 386 |
-| loop | 10 | 331 |
-| gmsweep | 5 | 251 |
-| step | 10 | 206 |
-| startup | 10 | 201 |
-| gmloop | 10 | 198 |
-| model | 5 | 135 |
-| track | 10 | 134 |
-| trim_offset, flow, trim_ratio, noise, trim_cap, supply, logic | 13 | 292 |
-| drawn cells' own rows | 9 | 35 |
-| faults: swapped_ota_inputs 180, halved_cc 149, swapped_offset_bits 86, ready_early 1 | 18 | 416 |
+| offset (search and dwells) | 300 | 4,775 |
+| local | 10 | 1,303 |
+| burst | 5 | 1,090 |
+| modeswitch | 5 | 627 |
+| loop | 10 | 330 |
+| step | 10 | 256 |
+| gmsweep | 5 | 236 |
+| startup | 10 | 228 |
+| gmloop | 10 | 219 |
+| model | 5 | 158 |
+| track | 10 | 149 |
+| trim_offset, flow, noise, trim_ratio, trim_cap, supply, logic | 13 | 331 |
+| drawn cells' own rows | 9 | 30 |
+| faults: swapped_ota_inputs 184, halved_cc 148, swapped_offset_bits 93, ready_early 1 | 18 | 426 |
 
 One offset run takes about 13 s of one core with eight side by side: two transient operating points
 of 1 ms (at 27 °C and 1.8 V for the search, and at the corner) and 5.3 ms of dwells in steps of
