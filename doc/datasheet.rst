@@ -72,9 +72,8 @@ Modes and the controller
 The low-power mode is the normal state. It meets every row of the specification with a quarter
 of the fast mode's current, at a GBW between 0.87 MHz and 1.4 MHz. The fast mode raises every bias
 current by switching mirror fingers at their gates, so no switch sits in the signal path, and the
-GBW rises to between 3.4 MHz and 5.3 MHz (CI run of commit 96f35ce). Both ranges hold with the output
-between 0.2 V and VDD − 0.2 V, and the GBW is lower within 0.2 V of either rail. Cc is the same in
-both modes.
+GBW rises to between 3.4 MHz and 5.3 MHz (CI run of commit 96f35ce), both with the output between
+0.2 V and VDD − 0.2 V as under "Electrical characteristics". Cc is the same in both modes.
 
 bucor_ctrl (logic/bucor_ctrl.sv) synchronises burst_req to clk in two flip-flops. When the
 synchronised request rises it raises fast, holds ready low for FAST_CYCLES clocks and then raises
@@ -122,9 +121,10 @@ hold only under the conditions of their bench:
    * - gbw_fast, gbw_lp, pm_fast, pm_lp, gain_fast, gain_lp, and the load figures under "Load
        capacitance"
      - The input, and with it the output, is held at five levels evenly spaced from 0.2 V to
-       VDD − 0.2 V, and the worst level is given. Within 0.2 V of either rail the output stage loses gain, and the GBW and phase
-       margin are lower than these figures; no bench measures them there. The output range of
-       0.1 V to VDD − 0.1 V in the pin table is that of the tracking rows main_tt and main.
+       VDD − 0.2 V, and the worst level is given. Within 0.2 V of either rail the output stage
+       loses gain, and the GBW and phase margin are lower than these figures; no bench measures
+       them there. The output range of 0.1 V to VDD − 0.1 V in the pin table is that of the
+       tracking rows main_tt and main.
    * - settle_fast, settle_lp, settle_fall_fast, settle_fall_lp, settle_mc_fast, settle_mc_lp
      - The input steps between 0.1 V and 1.5 V in 10 ns from a 1 kΩ source, and the output has
        settled once it stays within 0.1 % of its 1.4 V step about its final value. A larger source

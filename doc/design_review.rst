@@ -286,8 +286,8 @@ Margins before the rest is drawn
 
 bucor_fc, bucor_out and bucor_bias are still schematics with estimated wire
 loads, and their drawn wiring will take some of each margin. The targets below
-are design targets, not rows. The figures are the worst corner of the final
-clean-clone CI run, commit 1b29198, on the same netlists as the locked rows
+are design targets, not rows. The figures are the worst corner of the
+clean-clone CI run of commit 1b29198, on the same netlists as the locked rows
 (extracted core with bucor_fc, bucor_out and bucor_bias as schematics), against
 the CI run of commit 4ae3815. The runs of commits 96f35ce and d370538 gave the
 same figures for these rows.

@@ -474,7 +474,8 @@ as the run of commit 1b29198, on the same netlists, from which the tables above 
 (tools/results.py and tools/supply_table.py on the run of d370538 changed only the commit that the
 README's tables name). That run took 1,304 s and 8,999 core-seconds. The difference lies in the
 local, burst and modeswitch benches, whose decks are the same in both runs (847, 905 and 386
-core-seconds then); its cause has not been traced. Per bench of the run of commit d370538, in core-seconds:
+core-seconds then); its cause has not been traced. Per bench of the run of commit d370538, in
+core-seconds:
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
