@@ -277,9 +277,14 @@ covers it. Figures in the last column of cases
        start-up bench in steps of up to 0.5 us, and the three-buffer benches
        factor with KLU. The faults run on those benches.
      - The clean-clone CI runs of commit 96f35ce (1,301 s on 8 cores and 9,141
-       core-seconds), commit 1b29198 (1,304 s and 8,999 core-seconds) and
-       commit d370538 (1,427 s and 10,159 core-seconds, on the same netlists),
+       core-seconds), commit 1b29198 (1,304 s and 8,999 core-seconds),
+       commit d370538 (1,427 s and 10,159 core-seconds) and commit e624c43
+       (1,480 s and 10,457 core-seconds), the last three on the same netlists,
        against 1,738 s and 11,469 core-seconds for the run of commit 23c7eca.
+       The run of e624c43 is under 12,000 core-seconds but leaves 14.8 % of
+       room, short of the 15 % for a slower machine; the growth from the run
+       of 1b29198 is in benches whose decks did not change, and its cause has
+       not been traced.
 
 Margins before the rest is drawn
 --------------------------------
@@ -289,8 +294,8 @@ loads, and their drawn wiring will take some of each margin. The targets below
 are design targets, not rows. The figures are the worst corner of the
 clean-clone CI run of commit 1b29198, on the same netlists as the locked rows
 (extracted core with bucor_fc, bucor_out and bucor_bias as schematics), against
-the CI run of commit 4ae3815. The runs of commits 96f35ce and d370538 gave the
-same figures for these rows.
+the CI run of commit 4ae3815. The runs of commits 96f35ce, d370538 and e624c43
+gave the same figures for these rows.
 
 =============================  ==========================  ==============================  ===================  ========
 Figure                         Before (4ae3815)            Now (1b29198)                   Target               Status

@@ -465,34 +465,35 @@ models still make their draws there, so each block keeps the values it has with 
 everywhere. Its 420 runs took 1,177 s on 2 cores of this machine, and a failed run fails the
 target.
 
-The last whole CI run (`bash .ci/run` in a clean clone with an empty HOME, commit d370538) took
-1,427 s on 8 cores, of which the spec check of signoff/bucor.toml took 1,273 s and its planted faults
-105 s. Its runs took 10,159 core-seconds, the sum over every run folder that `.ci/run` prints
-(tools/run_times.py), so a 2-core machine needs about 85 minutes, and a machine 15 % slower about
-11,700 core-seconds, under the 12,000 allowed with little room. It gave the same figure in every row
-as the run of commit 1b29198, on the same netlists, from which the tables above come
-(tools/results.py and tools/supply_table.py on the run of d370538 changed only the commit that the
-README's tables name). That run took 1,304 s and 8,999 core-seconds. The difference lies in the
-local, burst and modeswitch benches, whose decks are the same in both runs (847, 905 and 386
-core-seconds then); its cause has not been traced. Per bench of the run of commit d370538, in
-core-seconds:
+The last whole CI run (`bash .ci/run` in a clean clone beside the shared folder, with an empty HOME,
+commit e624c43) took 1,480 s on 8 cores, within the 30 minutes aimed at, of which the spec check of
+signoff/bucor.toml took 1,320 s and its planted faults 109 s. Its runs took 10,457 core-seconds, the
+sum over every run folder that `.ci/run` prints (tools/run_times.py), under the 12,000 allowed, so a
+2-core machine needs about 87 minutes. A machine 15 % slower would need about 12,030 core-seconds,
+over the 12,000: the run leaves 14.8 % of room, not 15 %. It gave the same figure in every row as the
+run of commit 1b29198, on the same netlists, from which the tables above come (tools/results.py and
+tools/supply_table.py on the run of e624c43 changed only the commit that the README's tables name).
+That run took 1,304 s and 8,999 core-seconds, and the run of d370538 1,427 s and 10,159. The
+difference lies mostly in the offset, local, burst and modeswitch benches, whose decks are the same in
+all three runs (4,663, 847, 905 and 386 core-seconds in the run of 1b29198); its cause has not been
+traced. Per bench of the run of commit e624c43, in core-seconds:
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| offset (search and dwells) | 300 | 4,775 |
-| local | 10 | 1,303 |
-| burst | 5 | 1,090 |
-| modeswitch | 5 | 627 |
-| loop | 10 | 330 |
-| step | 10 | 256 |
-| gmsweep | 5 | 236 |
-| startup | 10 | 228 |
-| gmloop | 10 | 219 |
-| model | 5 | 158 |
-| track | 10 | 149 |
-| trim_offset, flow, noise, trim_ratio, trim_cap, supply, logic | 13 | 331 |
-| drawn cells' own rows | 9 | 30 |
-| faults: swapped_ota_inputs 184, halved_cc 148, swapped_offset_bits 93, ready_early 1 | 18 | 426 |
+| offset (search and dwells) | 300 | 5,304 |
+| local | 10 | 1,169 |
+| burst | 5 | 1,041 |
+| modeswitch | 5 | 573 |
+| loop | 10 | 296 |
+| gmsweep | 5 | 253 |
+| step | 10 | 237 |
+| startup | 10 | 212 |
+| gmloop | 10 | 208 |
+| model | 5 | 177 |
+| track | 10 | 170 |
+| trim_offset, noise, flow, trim_ratio, trim_cap, supply, logic | 13 | 336 |
+| drawn cells' own rows | 9 | 37 |
+| faults: swapped_ota_inputs 189, halved_cc 159, swapped_offset_bits 93, ready_early 1 | 18 | 442 |
 
 One offset run takes about 13 s of one core with eight side by side: two transient operating points
 of 1 ms (at 27 °C and 1.8 V for the search, and at the corner) and 5.3 ms of dwells in steps of
